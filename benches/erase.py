@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# benches/erase.py     whole-macro erase: trim search, patterns, code 15
+# ==============================================================================
+"""Erase bench of the macro, run once per corner by signoff.
+
+1. Trim: bisection for the lowest code that erases the checkerboard at 27 C
+   and 1.08 V, at the corner's process; the trimmed code is that plus 4.
+2. At the corner, from the checkerboard, its inverse, all zeros and one zero
+   among ones, at the trimmed code: erase time, cells holding 1 after
+   release, well bias, energy and device stress (worst of the patterns).
+3. All ones at code 15: the deepest rail.
+"""
+
+import concurrent.futures
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import spicerun, macro_pins  # noqa: E402
+from meas import crossing  # noqa: E402
+
+TAMPER_AT = 10e-9
+STOP = 75e-9
+ROWS = COLUMNS = 16
+CELLS = ["xtop.xarray.xr{}c{}".format(r, c) for r in range(ROWS) for c in range(COLUMNS)]
+PATTERNS = ["checker", "inverse", "zeros", "onezero"]
+TRIM_TEMP, TRIM_VDD = 27.0, 1.08
+
+
+def simulate(pattern, code, temp=None, vdd=None):
+    tag = "erase_{}_{}_{:g}".format(pattern, code, 0 if temp is None else temp)
+    waves = {"TAMPER": [(TAMPER_AT, 1), (TAMPER_AT + 3e-9, 0)]}
+    initial = {"CEN": 1, "WEN": 1}
+    initial.update(macro_pins.code_levels(code))
+    vectors = ["i(vdd)", "tamper", "busy", "xtop.holdoff", "xtop.rail", "xtop.nwe"]
+    vectors += ["{}.q".format(c) for c in CELLS] + ["{}.qb".format(c) for c in CELLS]
+    return macro_pins.simulate(waves, initial, vectors, STOP, tag,
+                               pattern=pattern, temp=temp, vdd=vdd)
+
+
+def judge(time, v, supply):
+    """Figures of one erase run."""
+    release = crossing.first_crossing(time, v["xtop.holdoff"], 0.5 * supply, rising=False, after=TAMPER_AT)
+    cells = {c: v["{}.q".format(c)] for c in CELLS}
+    failing = 256 - crossing.cells_holding([q[-1] for q in cells.values()], supply)
+    try:
+        seconds, last = crossing.erase_time(time, v["tamper"], cells, supply, release)
+    except crossing.WaveformError:
+        seconds, last = float("inf"), None
+    edge = crossing.first_crossing(time, v["tamper"], 0.5 * supply)
+    idle = (time > edge - 4e-9) & (time < edge - 0.5e-9)
+    current = -v["i(vdd)"]
+    window = time >= edge
+    energy = supply * (np.trapezoid(current[window], time[window])
+                       - np.mean(current[idle]) * (time[-1] - edge))
+    rail, well = v["xtop.rail"], v["xtop.nwe"]
+    stress_ds, stress_gs = 0.0, 0.0
+    for c in CELLS:
+        q, qb = v["{}.q".format(c)], v["{}.qb".format(c)]
+        # NR (drain QB, gate Q, source RAIL), PL/PR (source VDD), NL, pass gates
+        stress_ds = max(stress_ds, np.max(np.abs(qb - rail)), np.max(np.abs(supply - q)),
+                        np.max(np.abs(supply - qb)), np.max(np.abs(q)))
+        stress_gs = max(stress_gs, np.max(np.abs(q - rail)), np.max(np.abs(supply - qb)),
+                        np.max(np.abs(supply - q)), np.max(np.abs(qb)))
+    return {
+        "failing": failing,
+        "seconds": seconds,
+        "last": last,
+        "well_fbb": supply - float(np.min(well[time >= edge])),
+        "rail_min": float(np.min(rail)),
+        "rail_after": float(np.max(rail[time > release])),
+        "energy": energy,
+        "vds": stress_ds,
+        "vgs": stress_gs,
+    }
+
+
+def erases(args):
+    pattern, code, temp, vdd = args
+    time, v = simulate(pattern, code, temp, vdd)
+    return judge(time, v, vdd)["failing"] == 0
+
+
+def trim_search(pool):
+    """Lowest code that erases the checkerboard at 27 C and 1.08 V.
+
+    Two rounds of four runs side by side: codes 3, 7, 11 and 15 bracket the
+    answer in four codes, and the three inside it pin it down.
+    """
+    probes = [3, 7, 11, 15]
+    passed = dict(zip(probes, pool.map(erases, [("checker", c, TRIM_TEMP, TRIM_VDD) for c in probes])))
+    if not passed[15]:
+        return None
+    top = min(c for c in probes if passed[c])
+    inside = [c for c in range(top - 3, top) if c >= 0]
+    passed.update(zip(inside, pool.map(erases, [("checker", c, TRIM_TEMP, TRIM_VDD) for c in inside])))
+    return min(c for c in passed if passed[c] and c > top - 4)
+
+
+def cells_one(failing):
+    """512 (full marks for two patterns) less every cell, in any pattern, not holding 1."""
+    if not failing or any(count < 0 or count > 256 for count in failing):
+        raise crossing.WaveformError("failing counts out of range: {}".format(failing))
+    return 512 - sum(failing)
+
+
+def one_run(args):
+    pattern, code = args
+    time, v = simulate(pattern, code)
+    return judge(time, v, spicerun.corner_vdd())
+
+
+def main():
+    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+        lowest = trim_search(pool)
+        if lowest is None:
+            print("trim_rejected = 1")
+            code = 15
+        else:
+            print("trim_rejected = {}".format(int(lowest > 11)))
+            print("trim_lowest_code = {}".format(lowest))
+            code = min(lowest + 4, 15)
+        print("trim_code = {}".format(code))
+        runs = [(pattern, code) for pattern in PATTERNS] + [("ones", 15)]
+        results = list(pool.map(one_run, runs))
+
+    worst = {"seconds": 0.0, "well_fbb": 0.0, "energy": 0.0, "vds": 0.0, "vgs": 0.0}
+    for pattern, figures in zip(PATTERNS, results):
+        print("time_{}_ns = {:.3f}".format(pattern, figures["seconds"] * 1e9))
+        print("failing_{} = {}".format(pattern, figures["failing"]))
+        for key in worst:
+            worst[key] = max(worst[key], figures[key])
+    deepest = results[-1]
+
+    print("cells_one = {}".format(cells_one([figures["failing"] for figures in results[:len(PATTERNS)]])))
+    print("time_ns = {:.3f}".format(worst["seconds"] * 1e9))
+    print("well_fbb_mv = {:.1f}".format(worst["well_fbb"] * 1e3))
+    print("energy_pj = {:.3f}".format(worst["energy"] * 1e12))
+    print("rail_min_v = {:.4f}".format(deepest["rail_min"]))
+    print("rail_release_max_v = {:.4f}".format(deepest["rail_after"]))
+    print("stress_vds_v = {:.3f}".format(max(worst["vds"], deepest["vds"])))
+    print("stress_vgs_v = {:.3f}".format(max(worst["vgs"], deepest["vgs"])))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, crossing.WaveformError) as error:
+        print("erase bench failed: {}".format(error), file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,116 @@
+# ==============================================================================
+# benches/spicerun.py  ngspice runs for the command benches
+# ==============================================================================
+"""Deck assembly and ngspice runs around signoff's header and cells.
+
+A command bench runs in $SIGNOFF_DIR with SIGNOFF_HEADER (models, corner,
+seed, temperature, vdd) and SIGNOFF_NETLIST (the listed cells).
+"""
+
+import os
+import re
+import shutil
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+LEVELS = ["array", "decoder", "ctrl", "tamper", "kick", "gopzero"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def folder():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise SimulationError("SIGNOFF_DIR is not set")
+    return path
+
+
+def corner_vdd():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def corner_temp():
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
+def header(temp=None, vdd=None):
+    """signoff's header, with the temperature and supply replaced where asked."""
+    text = open(os.environ["SIGNOFF_HEADER"]).read()
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", ".temp {:g}".format(temp), text)
+        if count != 1:
+            raise SimulationError("no .temp line in the header")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param vdd=\S+", ".param vdd={:g}".format(vdd), text)
+        if count != 1:
+            raise SimulationError("no vdd parameter in the header")
+    return text
+
+
+def netlist():
+    return os.environ["SIGNOFF_NETLIST"]
+
+
+def macro_includes():
+    lines = [".include {}".format(netlist())]
+    lines += [".include {}/spice/{}.spice".format(ROOT, name) for name in LEVELS]
+    return "\n".join(lines)
+
+
+def run(deck, name, minutes=20):
+    """Runs one deck in the bench's folder; returns ngspice's output."""
+    work = folder()
+    init = os.path.join(work, ".spiceinit")
+    if not os.path.exists(init):
+        shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), init)
+    path = os.path.join(work, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", path], cwd=work, env=env, capture_output=True,
+                                text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationError("{}: ngspice ran out of time".format(name))
+    output = result.stdout + result.stderr
+    with open(os.path.join(work, name + ".log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", output):
+        raise SimulationError("{}: ngspice failed, see {}.log".format(name, name))
+    return output
+
+
+def standalone(work, process="tt", vdd=1.2, temp=27.0):
+    """Sets up a run folder outside signoff (project tests): kit models, cells."""
+    os.makedirs(work, exist_ok=True)
+    models = os.path.join(KIT, "libs.tech/ngspice/models")
+    head = [
+        "* {} {:g} V {:g} C".format(process, vdd, temp),
+        ".lib {}/cornerMOSlv.lib mos_{}".format(models, process),
+        ".lib {}/cornerCAP.lib cap_typ".format(models),
+        ".lib {}/cornerRES.lib res_typ".format(models),
+        ".lib {}/cornerDIO.lib dio_tt".format(models),
+        ".option method=gear reltol=1e-3 rshunt=1e12",
+        ".temp {:g}".format(temp),
+        ".param vdd={:g}".format(vdd),
+    ]
+    with open(os.path.join(work, "header.spice"), "w") as handle:
+        handle.write("\n".join(head) + "\n")
+    cells = []
+    spice = os.path.join(ROOT, "build", "spice")
+    for name in sorted(os.listdir(spice)):
+        if name.endswith(".spice"):
+            cells.append(open(os.path.join(spice, name)).read())
+    with open(os.path.join(work, "cells.spice"), "w") as handle:
+        handle.write("\n".join(cells))
+    os.environ.update({
+        "SIGNOFF_DIR": work,
+        "SIGNOFF_HEADER": os.path.join(work, "header.spice"),
+        "SIGNOFF_NETLIST": os.path.join(work, "cells.spice"),
+        "SIGNOFF_VDD": "{:g}".format(vdd),
+        "SIGNOFF_TEMP": "{:g}".format(temp),
+        "SIGNOFF_PROCESS": process,
+    })

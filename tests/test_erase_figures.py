@@ -1,0 +1,62 @@
+# ==============================================================================
+# tests/test_erase_figures.py   figures of the erase bench from known runs
+# ==============================================================================
+import numpy as np
+import pytest
+
+from benches import erase
+from meas import crossing
+
+
+def test_cells_one_full_marks():
+    assert erase.cells_one([0, 0, 0, 0]) == 512
+
+
+def test_one_failing_cell_in_all_zeros_fails_the_row():
+    # checkerboard, inverse, all zeros, one zero among ones
+    assert erase.cells_one([0, 0, 1, 0]) == 511
+
+
+def test_half_the_zeros_falling_back_is_not_hidden():
+    assert erase.cells_one([0, 0, 256, 0]) == 256
+
+
+def test_garbled_counts_fail():
+    with pytest.raises(crossing.WaveformError):
+        erase.cells_one([])
+    with pytest.raises(crossing.WaveformError):
+        erase.cells_one([0, -1, 0, 0])
+
+
+def synthetic_run(supply=1.2, flip_at=14e-9, fall_back=False):
+    time = np.linspace(0, 75e-9, 7501)
+    ramp = lambda start, low, high: np.clip(low + (high - low) * (time - start) / 0.2e-9, min(low, high), max(low, high))
+    v = {
+        "tamper": ramp(10e-9, 0, supply),
+        "xtop.holdoff": ramp(10.4e-9, 0, supply) - ramp(40e-9, 0, supply),
+        "xtop.rail": ramp(13e-9, 0, -0.5) - ramp(40e-9, 0, -0.5),
+        "xtop.nwe": ramp(13e-9, supply, supply - 0.3) + ramp(45e-9, 0, 0.3),
+        "i(vdd)": -1e-6 * np.ones_like(time),
+    }
+    for cell in erase.CELLS:
+        q = ramp(flip_at, 0, supply)
+        if fall_back and cell == erase.CELLS[-1]:
+            q = q - ramp(41e-9, 0, supply)
+        v[cell + ".q"] = q
+        v[cell + ".qb"] = supply - q
+    return time, v
+
+
+def test_judge_known_run():
+    time, v = synthetic_run()
+    figures = erase.judge(time, v, 1.2)
+    assert figures["failing"] == 0
+    # tamper 50% at 10.1 ns, cells past 90% at 14.18 ns
+    assert figures["seconds"] == pytest.approx(4.08e-9, abs=0.02e-9)
+    assert figures["well_fbb"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["rail_min"] == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_judge_counts_a_cell_that_falls_back_after_release():
+    time, v = synthetic_run(fall_back=True)
+    assert erase.judge(time, v, 1.2)["failing"] == 1

@@ -1,0 +1,148 @@
+# ==============================================================================
+# tests/test_modes.py  mode changes of the whole macro at tt
+# ==============================================================================
+"""Tamper during accesses, glitches, repeated edges, key leakage, release bump.
+
+Each test runs the whole macro in ngspice at tt and 27 C (1.2 V unless
+stated) from the netlists in build/spice, through the bench's pin drivers.
+"""
+
+import os
+
+import numpy as np
+import pytest
+
+from benches import macro_pins, sequence, spicerun
+from meas import crossing
+
+ROWS = COLUMNS = 16
+CELLS = ["xtop.xarray.xr{}c{}.q".format(r, c) for r in range(ROWS) for c in range(COLUMNS)]
+PINS = ["q{}".format(k) for k in range(8)]
+BUSY = ["tamper", "busy", "xtop.rail", "xtop.nwe", "xtop.holdoff"]
+
+
+@pytest.fixture
+def bench(tmp_path, request):
+    def run(seq, stop, pattern="checker", vectors=(), vdd=1.2, code=15):
+        spicerun.standalone(str(tmp_path), vdd=vdd)
+        seq.initial.update(macro_pins.code_levels(code))
+        names = list(BUSY) + list(vectors)
+        return macro_pins.simulate(seq.waves, seq.initial, names, stop, request.node.name, pattern=pattern)
+    if not os.path.isdir(os.path.join(spicerun.ROOT, "build", "spice")):
+        pytest.fail("no netlists: run make netlist first")
+    return run
+
+
+def ones(v, vdd):
+    return crossing.cells_holding([v[c][-1] for c in CELLS], vdd)
+
+
+def pins_byte(v, time, at, vdd):
+    byte = 0
+    for k in range(8):
+        if np.interp(at, time, v["q{}".format(k)]) > 0.5 * vdd:
+            byte |= 1 << k
+    return byte
+
+
+def release(time, v, vdd):
+    return crossing.first_crossing(time, v["busy"], 0.5 * vdd, rising=False)
+
+
+def test_tamper_mid_read(bench):
+    seq = sequence.Sequence()
+    seq.idle(1)
+    seq.read(30)
+    seq.tamper(seq.edges[-1] + 0.8e-9)
+    seq.wait(70e-9)
+    time, v = bench(seq, seq.time, vectors=CELLS + PINS)
+    assert ones(v, 1.2) == 256
+    assert pins_byte(v, time, time[-1], 1.2) == 0
+    assert release(time, v, 1.2) < time[-1] - 5e-9
+
+
+def test_tamper_mid_write(bench):
+    seq = sequence.Sequence()
+    seq.idle(1)
+    seq.write(30, 0x00)
+    seq.tamper(seq.edges[-1] + 0.8e-9)
+    seq.wait(70e-9)
+    time, v = bench(seq, seq.time, vectors=CELLS)
+    assert ones(v, 1.2) == 256
+
+
+def test_tamper_glitch_gives_whole_erase(bench):
+    seq = sequence.Sequence()
+    seq.idle(1)
+    seq.tamper(seq.time, width=1e-9)
+    seq.wait(70e-9)
+    time, v = bench(seq, seq.time, vectors=CELLS)
+    edge = crossing.first_crossing(time, v["tamper"], 0.6)
+    assert release(time, v, 1.2) - edge > 25e-9
+    assert ones(v, 1.2) == 256
+
+
+def test_second_edge_during_erase_extends_it(bench):
+    seq = sequence.Sequence()
+    seq.idle(1)
+    first = seq.time
+    seq.tamper(first)
+    seq.tamper(first + 15e-9)
+    seq.wait(90e-9)
+    time, v = bench(seq, seq.time, vectors=CELLS)
+    second = crossing.first_crossing(time, v["tamper"], 0.6, after=first + 10e-9)
+    assert release(time, v, 1.2) - second > 25e-9
+    assert ones(v, 1.2) == 256
+    assert 1.2 - np.min(v["xtop.nwe"]) <= 0.4
+
+
+@pytest.mark.parametrize("after_release", [1e-9, 3e-9, 6e-9])
+def test_second_edge_after_release_keeps_well_bias(bench, after_release):
+    # the release time at tt is taken from a first run, then the edge follows it
+    seq = sequence.Sequence()
+    seq.idle(1)
+    seq.tamper(seq.time)
+    seq.wait(60e-9)
+    time, v = bench(seq, seq.time)
+    hold_off = crossing.first_crossing(time, v["xtop.holdoff"], 0.6, rising=False)
+    seq = sequence.Sequence()
+    seq.idle(1)
+    seq.tamper(seq.time)
+    seq.tamper(hold_off + after_release)
+    seq.wait(110e-9)
+    time, v = bench(seq, seq.time, vectors=CELLS)
+    assert 1.2 - np.min(v["xtop.nwe"]) <= 0.4
+    assert np.min(v["xtop.rail"]) >= -0.6
+    assert ones(v, 1.2) == 256
+    assert v["busy"][-1] < 0.6
+
+
+def test_key_not_on_q_after_release(bench):
+    seq = sequence.Sequence()
+    seq.idle(1)
+    seq.write(5, 0xA5)
+    seq.read(5)
+    key_seen = seq.time - 0.15e-9
+    seq.idle(1)
+    seq.tamper(seq.time)
+    seq.wait(70e-9)
+    after_release = seq.time
+    seq.idle(1)
+    seq.read(5)
+    seq.idle(1)
+    time, v = bench(seq, seq.time, vectors=PINS)
+    assert pins_byte(v, time, key_seen, 1.2) == 0xA5
+    assert pins_byte(v, time, after_release, 1.2) == 0x00
+    assert pins_byte(v, time, seq.reads[-1][0], 1.2) == 0xFF
+
+
+def test_release_bump_code15_high_supply(bench):
+    seq = sequence.Sequence()
+    seq.idle(1)
+    seq.tamper(seq.time)
+    seq.wait(70e-9)
+    time, v = bench(seq, seq.time, pattern="ones", vdd=1.32, code=15)
+    hold_off = crossing.first_crossing(time, v["xtop.holdoff"], 0.66, rising=False)
+    bump = float(np.max(v["xtop.rail"][time > hold_off]))
+    print("release bump {:.1f} mV".format(bump * 1e3))
+    assert bump <= 0.05

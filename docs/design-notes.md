@@ -1,0 +1,79 @@
+# gopzero design notes
+
+Figures here come from the schematic unless a line says otherwise. Each names
+the command that made it; all runs were made on 2026-12-24.
+
+## 1. Cell window
+
+The split-well cell was sized from a single-cell study over the five process
+corners and three temperatures. The flip kick is the rail depth at which a
+stored 0 flips while the erase well sits at VDD - 0.37 V (a DC sweep of RAIL
+that follows the Q = 0 branch until it ends). Trip points are those of each
+inverter alone at 1.08 V. Hold and read SNM are the smaller lobe of the
+butterfly (read: wordline and both bitlines at 1.2 V), without mismatch.
+
+Command: `python3 study/cell_window.py` (after `make netlist`), on
+build/spice/bitcell.spice, sizes PGL = PGR 0.15/0.13, PL 0.15/0.13, NL
+0.45/0.13, PR 0.15/4.0, NR 0.50/0.13 (um).
+
+| corner | T (C) | flip kick 1.08 V (V) | flip kick 1.32 V (V) | left trip (V) | right trip (V) | hold SNM 1.08 V (mV) | read SNM 1.2 V (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.429 | 0.443 | 0.516 | 0.438 | 402 | 203 |
+| tt | 27 | 0.375 | 0.389 | 0.504 | 0.392 | 354 | 167 |
+| tt | 125 | 0.285 | 0.301 | 0.485 | 0.318 | 275 | 94 |
+| ss | -40 | 0.485 | 0.503 | 0.507 | 0.476 | 451 | 246 |
+| ss | 27 | 0.433 | 0.451 | 0.500 | 0.435 | 406 | 217 |
+| ss | 125 | 0.347 | 0.365 | 0.486 | 0.366 | 330 | 152 |
+| ff | -40 | 0.373 | 0.385 | 0.524 | 0.400 | 352 | 158 |
+| ff | 27 | 0.317 | 0.329 | 0.508 | 0.353 | 304 | 118 |
+| ff | 125 | 0.227 | 0.241 | 0.486 | 0.275 | 223 | 39 |
+| sf | -40 | 0.457 | 0.469 | 0.557 | 0.474 | 416 | 229 |
+| sf | 27 | 0.403 | 0.417 | 0.545 | 0.429 | 372 | 197 |
+| sf | 125 | 0.315 | 0.329 | 0.527 | 0.356 | 297 | 129 |
+| fs | -40 | 0.401 | 0.417 | 0.477 | 0.406 | 383 | 179 |
+| fs | 27 | 0.347 | 0.363 | 0.465 | 0.359 | 333 | 141 |
+| fs | 125 | 0.259 | 0.275 | 0.444 | 0.284 | 252 | 64 |
+
+Standby leakage of one cell at ff, 125 C, 1.32 V, from a transient with the
+bitlines at VDD: 8.74 nA a cell holding 0 and 5.41 nA a cell
+holding 1.
+
+Reading of the table:
+
+- The flip kick follows the right inverter's trip point within about 20 mV
+  at every corner, so the erasable ratio and the held ratio are indeed one
+  ratio. The left trip point (raised by the forward-biased well) barely
+  moves the flip kick: widening PL from 0.15 to 0.45 um changed it by less
+  than 10 mV.
+- At 27 C the flip kick spans 0.317 V (ff) to 0.433 V (ss) at 1.08 V. The
+  kick of code 11 is about 0.42-0.44 V with code 15 at 0.55-0.57 V, so the
+  ss part sits at code 11 or 12 and its trimmed code (+4) reaches 15. The
+  window is open at tt, ff, fs and sf and marginal at ss.
+- From 27 C to -40 C the flip kick rises by 52-56 mV at every corner, and
+  from 1.08 V to 1.32 V by 12-18 mV (not the 25-35 mV the second review
+  estimated for a fixed kick). Both fit inside the four trim codes (about
+  140 mV) with the mismatch run still to come.
+- Hold SNM without mismatch is lowest at ff, 125 C (223 mV) and fs, 125 C
+  (252 mV). With the 40-seed 3 sigma taken off (about 40 mV, from the snm
+  bench at tt) ff, 125 C falls under 200 mV.
+- Read SNM is low hot at ff (39 mV at 125 C) and fs (64 mV): the low right
+  trip point leaves little room for the read bump on Q. NL at 3x the pass
+  gate was the chosen compromise. Longer pass gates leak more (reverse
+  short-channel effect of the lv NMOS) and were not taken.
+- Leakage is far over budget. 256 cells at 8.7 nA are 2.2 uA against 600 nA
+  for the whole macro. Minimum lv devices at ff, 125 C leak 2-3 nA each, so
+  no sizing closes this. A circuit measure is needed (bitlines floating in
+  standby, a raised RAIL in standby). It is open.
+
+Sizes tried before the chosen ones (tt, 27 C, 1.08 V, flip kick / hold SNM
+125 C / leakage at ff 125 C holding 0), from the same script with `--sizes`:
+
+| PR | NR | NL | flip kick (V) | hold SNM tt 125 C (mV) | leakage (nA) |
+|---|---|---|---|---|---|
+| 0.15/2.0 | 1.0 | 0.30 | 0.367 | 263 | 12.4 |
+| 0.15/4.0 | 0.5 | 0.30 | 0.373 | 270 | 8.7 |
+| 0.15/4.0 | 0.3 | 0.45 | 0.397 | 297 | 7.5 |
+| 0.15/4.0 | 0.5 | 0.45 | 0.375 | 275 | 8.7 |
+
+NR at 0.3 um gave more hold SNM but put the ss flip kick at 0.459 V, beyond
+code 11. NR at 0.5 um was kept.
