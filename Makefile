@@ -44,7 +44,7 @@ sim: netlist
 test: netlist generated pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto
 
 signoff: netlist
 	@for config in signoff/*.toml; do \

@@ -22,22 +22,24 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import spicerun, macro_pins  # noqa: E402
 from meas import crossing  # noqa: E402
 
-TAMPER_AT = 10e-9
-STOP = 75e-9
+TAMPER_AT = 20e-9
+STOP = 85e-9
+# plates are back at V_K about 250 ns after release: the energy run lasts longer
+ENERGY_STOP = 420e-9
 ROWS = COLUMNS = 16
 CELLS = ["xtop.xarray.xr{}c{}".format(r, c) for r in range(ROWS) for c in range(COLUMNS)]
 PATTERNS = ["checker", "inverse", "zeros", "onezero"]
 TRIM_TEMP, TRIM_VDD = 27.0, 1.08
 
 
-def simulate(pattern, code, temp=None, vdd=None):
-    tag = "erase_{}_{}_{:g}".format(pattern, code, 0 if temp is None else temp)
+def simulate(pattern, code, temp=None, vdd=None, stop=STOP):
+    tag = "erase_{}_{}_{:g}_{:.0f}".format(pattern, code, 0 if temp is None else temp, stop * 1e9)
     waves = {"TAMPER": [(TAMPER_AT, 1), (TAMPER_AT + 3e-9, 0)]}
     initial = {"CEN": 1, "WEN": 1}
     initial.update(macro_pins.code_levels(code))
     vectors = ["i(vdd)", "tamper", "busy", "xtop.holdoff", "xtop.rail", "xtop.nwe"]
     vectors += ["{}.q".format(c) for c in CELLS] + ["{}.qb".format(c) for c in CELLS]
-    return macro_pins.simulate(waves, initial, vectors, STOP, tag,
+    return macro_pins.simulate(waves, initial, vectors, stop, tag,
                                pattern=pattern, temp=temp, vdd=vdd)
 
 
@@ -51,7 +53,7 @@ def judge(time, v, supply):
     except crossing.WaveformError:
         seconds, last = float("inf"), None
     edge = crossing.first_crossing(time, v["tamper"], 0.5 * supply)
-    idle = (time > edge - 4e-9) & (time < edge - 0.5e-9)
+    idle = (time > edge - 6e-9) & (time < edge - 0.5e-9)
     current = -v["i(vdd)"]
     window = time >= edge
     energy = supply * (np.trapezoid(current[window], time[window])
@@ -108,8 +110,8 @@ def cells_one(failing):
 
 
 def one_run(args):
-    pattern, code = args
-    time, v = simulate(pattern, code)
+    pattern, code, stop = args
+    time, v = simulate(pattern, code, stop=stop)
     return judge(time, v, spicerun.corner_vdd())
 
 
@@ -124,21 +126,25 @@ def main():
             print("trim_lowest_code = {}".format(lowest))
             code = min(lowest + 4, 15)
         print("trim_code = {}".format(code))
-        runs = [(pattern, code) for pattern in PATTERNS] + [("ones", 15)]
+        runs = [(pattern, code, STOP) for pattern in PATTERNS] + [("ones", 15, STOP)]
+        # the energy row is stated at typical only
+        if os.environ.get("SIGNOFF_CORNER") == "tt":
+            runs.append(("checker", code, ENERGY_STOP))
         results = list(pool.map(one_run, runs))
 
-    worst = {"seconds": 0.0, "well_fbb": 0.0, "energy": 0.0, "vds": 0.0, "vgs": 0.0}
+    worst = {"seconds": 0.0, "well_fbb": 0.0, "vds": 0.0, "vgs": 0.0}
     for pattern, figures in zip(PATTERNS, results):
         print("time_{}_ns = {:.3f}".format(pattern, figures["seconds"] * 1e9))
         print("failing_{} = {}".format(pattern, figures["failing"]))
         for key in worst:
             worst[key] = max(worst[key], figures[key])
-    deepest = results[-1]
+    deepest = results[len(PATTERNS)]
 
     print("cells_one = {}".format(cells_one([figures["failing"] for figures in results[:len(PATTERNS)]])))
     print("time_ns = {:.3f}".format(worst["seconds"] * 1e9))
     print("well_fbb_mv = {:.1f}".format(worst["well_fbb"] * 1e3))
-    print("energy_pj = {:.3f}".format(worst["energy"] * 1e12))
+    if len(results) > len(PATTERNS) + 1:
+        print("energy_pj = {:.3f}".format(results[-1]["energy"] * 1e12))
     print("rail_min_v = {:.4f}".format(deepest["rail_min"]))
     print("rail_release_max_v = {:.4f}".format(deepest["rail_after"]))
     print("stress_vds_v = {:.3f}".format(max(worst["vds"], deepest["vds"])))

@@ -25,7 +25,8 @@ VECTORS = ["q{}".format(k) for k in range(8)] + ["busy", "tamper"]
 
 def build(inverse):
     seq = sequence.Sequence()
-    seq.idle(2)
+    # the first cycles after power-up settle the control's state
+    seq.idle(3)
     for address in range(32):
         seq.write(address, sequence.checker_byte(address, inverse))
     for address in range(32):

@@ -31,11 +31,11 @@ DEPTH_CODE0, DEPTH_LSB = 0.0530, 0.0335
 WELL_DROP = 0.282
 KICK_AT, RELEASE_AT, STOP = 2e-9, 25e-9, 45e-9
 STEPS = 5
-LOW, HIGH = 0.15, 0.65
+LOW, HIGH = 0.15, 0.60
 
 DECK = """* margin: one seeded cell, kick {depth:.4f} V
 {header}
-.include {netlist}
+{netlist}
 vdd vdd 0 {{vdd}}
 vrail srail 0 pwl(0 0 {k0} 0 {k1} {rail} {r0} {rail} {r1} 0)
 rrail srail rail 20
@@ -84,6 +84,11 @@ def depth(code):
     return DEPTH_CODE0 + DEPTH_LSB * code
 
 
+def trimmed_code(warm):
+    """First code at least as deep as the shallowest flipping kick, plus 4, at most 15."""
+    return min(max(0, math.ceil((warm - DEPTH_CODE0) / DEPTH_LSB)) + 4, 15)
+
+
 def main():
     temp, vdd = spicerun.corner_temp(), spicerun.corner_vdd()
     warm = shallowest(TRIM_TEMP, TRIM_VDD, "warm")
@@ -91,8 +96,7 @@ def main():
         print("holds_one = 0")
         print("no kick up to {} V flips the cell at 27 C: no margin".format(HIGH), file=sys.stderr)
         return
-    lowest = max(0, math.ceil((warm - DEPTH_CODE0) / DEPTH_LSB))
-    trimmed = min(lowest + 4, 15)
+    trimmed = trimmed_code(warm)
     print("trim_code = {}".format(trimmed))
     print("flip_warm_mv = {:.1f}".format(warm * 1e3))
     holds = flips(depth(trimmed), temp, vdd, "trimmed")

@@ -19,7 +19,8 @@ from meas import crossing  # noqa: E402
 
 def main():
     seq = sequence.Sequence()
-    seq.idle(1)
+    # the first cycles after power-up settle the control's state
+    seq.idle(3)
     for address in (30, 31, 30):
         seq.read(address, sequence.checker_byte(address))
     seq.idle(1)
@@ -29,7 +30,7 @@ def main():
                                   pattern="checker", step="0.01n", largest="0.1n")
     half = 0.5 * supply
     worst = 0.0
-    for edge, (_, address, expected) in list(zip(seq.edges[1:], seq.reads))[1:]:
+    for edge, (_, address, expected) in list(zip(seq.edges[3:], seq.reads))[1:]:
         wordline = crossing.first_crossing(time, v["xtop.wl15"], half, rising=True, after=edge)
         for bit in range(8):
             rising = bool((expected >> bit) & 1)

@@ -15,7 +15,7 @@ from benches import spicerun
 
 DECK = """* kick block standby operating point
 {header}
-.include {netlist}
+{netlist}
 .include {root}/spice/kick.spice
 vdd vdd 0 {{vdd}}
 vkick kick 0 0

@@ -51,11 +51,23 @@ def header(temp=None, vdd=None):
 
 
 def netlist():
-    return os.environ["SIGNOFF_NETLIST"]
+    """.include lines for every leaf cell.
+
+    signoff's netlist holds the bench's own cell (as simulated: schematic or
+    extracted); the other leaf cells come from their netlists in build/spice.
+    """
+    given = os.environ["SIGNOFF_NETLIST"]
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", open(given).read()))
+    lines = [".include {}".format(given)]
+    spice = os.path.join(ROOT, "build", "spice")
+    for name in sorted(os.listdir(spice)):
+        if name.endswith(".spice") and name[:-len(".spice")] not in {d.lower() for d in defined} | defined:
+            lines.append(".include {}".format(os.path.join(spice, name)))
+    return "\n".join(lines)
 
 
 def macro_includes():
-    lines = [".include {}".format(netlist())]
+    lines = [netlist()]
     lines += [".include {}/spice/{}.spice".format(ROOT, name) for name in LEVELS]
     return "\n".join(lines)
 

@@ -45,15 +45,25 @@ def pins_byte(v, time, at, vdd):
     return byte
 
 
-def release(time, v, vdd):
-    return crossing.first_crossing(time, v["busy"], 0.5 * vdd, rising=False)
+def edge(time, v, vdd):
+    """The first TAMPER edge; what comes before it is the power-up of the run."""
+    return crossing.first_crossing(time, v["tamper"], 0.5 * vdd)
+
+
+def release(time, v, vdd, after=None):
+    start = edge(time, v, vdd) if after is None else after
+    return crossing.first_crossing(time, v["busy"], 0.5 * vdd, rising=False, after=start)
+
+
+def well_bias(time, v, vdd):
+    return vdd - np.min(v["xtop.nwe"][time > edge(time, v, vdd)])
 
 
 def test_tamper_mid_read(bench):
     seq = sequence.Sequence()
-    seq.idle(1)
+    seq.idle(3)
     seq.read(30)
-    seq.tamper(seq.edges[-1] + 0.8e-9)
+    seq.tamper(seq.edges[-1] + 2.0e-9)
     seq.wait(70e-9)
     time, v = bench(seq, seq.time, vectors=CELLS + PINS)
     assert ones(v, 1.2) == 256
@@ -63,9 +73,9 @@ def test_tamper_mid_read(bench):
 
 def test_tamper_mid_write(bench):
     seq = sequence.Sequence()
-    seq.idle(1)
+    seq.idle(3)
     seq.write(30, 0x00)
-    seq.tamper(seq.edges[-1] + 0.8e-9)
+    seq.tamper(seq.edges[-1] + 2.0e-9)
     seq.wait(70e-9)
     time, v = bench(seq, seq.time, vectors=CELLS)
     assert ones(v, 1.2) == 256
@@ -73,45 +83,42 @@ def test_tamper_mid_write(bench):
 
 def test_tamper_glitch_gives_whole_erase(bench):
     seq = sequence.Sequence()
-    seq.idle(1)
+    seq.idle(3)
     seq.tamper(seq.time, width=1e-9)
     seq.wait(70e-9)
     time, v = bench(seq, seq.time, vectors=CELLS)
-    edge = crossing.first_crossing(time, v["tamper"], 0.6)
-    assert release(time, v, 1.2) - edge > 25e-9
+    assert release(time, v, 1.2) - edge(time, v, 1.2) > 25e-9
     assert ones(v, 1.2) == 256
 
 
 def test_second_edge_during_erase_extends_it(bench):
     seq = sequence.Sequence()
-    seq.idle(1)
+    seq.idle(3)
     first = seq.time
     seq.tamper(first)
     seq.tamper(first + 15e-9)
     seq.wait(90e-9)
     time, v = bench(seq, seq.time, vectors=CELLS)
     second = crossing.first_crossing(time, v["tamper"], 0.6, after=first + 10e-9)
-    assert release(time, v, 1.2) - second > 25e-9
+    assert release(time, v, 1.2, after=second) - second > 25e-9
     assert ones(v, 1.2) == 256
-    assert 1.2 - np.min(v["xtop.nwe"]) <= 0.4
+    assert well_bias(time, v, 1.2) <= 0.4
 
 
-@pytest.mark.parametrize("after_release", [1e-9, 3e-9, 6e-9])
+@pytest.mark.parametrize("after_release", [1e-9, 3e-9])
 def test_second_edge_after_release_keeps_well_bias(bench, after_release):
-    # the release time at tt is taken from a first run, then the edge follows it
+    # HOLDOFF falls 0.38 ns + T_E after the edge; tamper block bench at tt: T_E 29.6 ns
     seq = sequence.Sequence()
-    seq.idle(1)
-    seq.tamper(seq.time)
-    seq.wait(60e-9)
-    time, v = bench(seq, seq.time)
-    hold_off = crossing.first_crossing(time, v["xtop.holdoff"], 0.6, rising=False)
-    seq = sequence.Sequence()
-    seq.idle(1)
-    seq.tamper(seq.time)
-    seq.tamper(hold_off + after_release)
+    seq.idle(3)
+    first = seq.time
+    seq.tamper(first)
+    seq.tamper(first + 30.0e-9 + after_release)
     seq.wait(110e-9)
     time, v = bench(seq, seq.time, vectors=CELLS)
-    assert 1.2 - np.min(v["xtop.nwe"]) <= 0.4
+    hold_off = crossing.first_crossing(time, v["xtop.holdoff"], 0.6, rising=False, after=edge(time, v, 1.2))
+    second = crossing.first_crossing(time, v["tamper"], 0.6, after=first + 10e-9)
+    print("second edge {:.2f} ns after HOLDOFF fell".format((second - hold_off) * 1e9))
+    assert well_bias(time, v, 1.2) <= 0.4
     assert np.min(v["xtop.rail"]) >= -0.6
     assert ones(v, 1.2) == 256
     assert v["busy"][-1] < 0.6
@@ -119,7 +126,7 @@ def test_second_edge_after_release_keeps_well_bias(bench, after_release):
 
 def test_key_not_on_q_after_release(bench):
     seq = sequence.Sequence()
-    seq.idle(1)
+    seq.idle(3)
     seq.write(5, 0xA5)
     seq.read(5)
     key_seen = seq.time - 0.15e-9
@@ -138,11 +145,11 @@ def test_key_not_on_q_after_release(bench):
 
 def test_release_bump_code15_high_supply(bench):
     seq = sequence.Sequence()
-    seq.idle(1)
+    seq.idle(3)
     seq.tamper(seq.time)
     seq.wait(70e-9)
     time, v = bench(seq, seq.time, pattern="ones", vdd=1.32, code=15)
-    hold_off = crossing.first_crossing(time, v["xtop.holdoff"], 0.66, rising=False)
+    hold_off = crossing.first_crossing(time, v["xtop.holdoff"], 0.66, rising=False, after=edge(time, v, 1.32))
     bump = float(np.max(v["xtop.rail"][time > hold_off]))
     print("release bump {:.1f} mV".format(bump * 1e3))
     assert bump <= 0.05

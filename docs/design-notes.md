@@ -77,3 +77,77 @@ Sizes tried before the chosen ones (tt, 27 C, 1.08 V, flip kick / hold SNM
 
 NR at 0.3 um gave more hold SNM but put the ss flip kick at 0.459 V, beyond
 code 11. NR at 0.5 um was kept.
+
+## 2. Block figures at tt
+
+Each block was first checked alone at tt with its next stage as load, by
+`make block B=NAME` (benches/blocks/NAME.sp, schematic, 2026-12-24).
+
+| Block bench | Figure | 1.2 V | 1.08 V |
+|---|---|---|---|
+| periph_rw | precharge, 0 V to VDD - 10 mV, BL / DL | 0.43 / 0.45 ns | 0.51 / 0.53 ns |
+| periph_rw | write flip, WL 50% to Q = QB, write 0 / write 1 | 0.24 / 0.17 ns | 0.29 / 0.22 ns |
+| periph_rw | read, WL 50% to Q 50% | 0.29-0.30 ns | 0.31-0.32 ns |
+| periph_sa | 50 mV split resolved, SAE 50% to Q 50% | 0.215 ns | 0.281 ns |
+| periph_sa | ERASE to Q 50% | 71 ps | 83 ps |
+| decoder | WL 10-90% rise / fall, full array load | 70 / 60 ps | not run |
+| ctrl | CLK to WLEN rise / fall, read | 1.24 / 3.12 ns | not run |
+| ctrl | CLK to SAE, read | 2.31 ns | not run |
+| ctrl | ERASE to WLEN fall, mid-read | 0.45 ns | not run |
+| tamper | TAMPER to HOLDOFF / ERASE / BUSY / BLCLR | 0.38 / 0.47 / 0.48 / 0.49 ns | not run |
+| tamper | TAMPER to KICK | 3.35 ns | not run |
+| tamper | T_E, edge to HOLDOFF fall | 29.6 ns | not run |
+| tamper | re-arm, edge after HOLDOFF fell | whole erase at 1.96 ns | not run |
+| erase_drv | rail depth, code 0 / 15 | -48.6 / -558.8 mV | -53.0 / -555.5 mV |
+| erase_drv | LSB | 34.0 mV | 33.5 mV |
+| erase_drv | kick 10-90% | 0.45 ns | 0.56 ns |
+| erase_drv | well drop (VDD - lowest NWE) | 312 mV | 282 mV |
+| erase_drv | second KICK without a re-tie, well drop | 292 mV | 271 mV |
+| erase_drv | release bump of RAIL | +1.2 mV | +1.5 mV |
+
+The kick bank is 16 equal 0.6 pF cap_cmim units (base plus 1, 2, 4 and 8)
+and a ballast of five more, 8,400 um2 and 12.7 pF on RAIL in all. The holder
+is a 40/0.13 NMOS in 20 fingers, about 18 ohm.
+
+## 3. Design failures
+
+**Column periphery leaks into the kicked rail.** Shown by
+`make block B=periph_kickleak` at tt. After BLCLR ends, every BLB follows
+RAIL below VSS through the pass gates of the cells at 1, and each NMOS on
+BLB or DLB whose gate is at VSS (write driver pull-down, BLCLR clamp, colmux
+NMOS) then conducts from VSS with Vgs of about 0.5 V. The cause is the plan's
+assumption that floating bitlines cost the rail no charge. Measured: 11.8 uA
+a column pair with those gates at VSS, 12.6 nA with them at RAIL, so about
+95 uA and 2.3 pC over 25 ns for the macro, about 0.15 V of droop late in the
+kick on 12.7 pF. The write driver's NMOS was narrowed from 1.5 to 0.6 um and
+the clamp stacked, which halved it. The fix is not made: the low level of
+BLCLR, SEL, WE and D must follow RAIL during the kick, or the bitlines must
+stay clamped with the wordlines taken to RAIL. It is listed in
+signoff/pending.
+
+**The whole macro's operating point does not converge.** Shown by the first
+run of the macro at tt (ngspice stayed in dynamic gmin stepping for over ten
+minutes). The plate reference runs on nanoamperes and most nodes have several
+solutions. Fix: every macro run starts with uic from stored cell data
+(benches/ic/) and the kick block's own settled operating point
+(benches/settle.py), which models a part that has been powered long enough
+for V_K to settle. Without that state the first erase did not kick at all
+(RAIL stayed at -10 mV with V_K at 0 V).
+
+**Timestep too small in the tamper sequencer.** Shown by the macro run at tt
+with reltol 1e-3 and a 0.5 ns step limit, which stopped at 91.6 ns as the
+Schmitt trigger of the 8 ns release delay (lg_rcd8) switched. rshunt of
+1 Tohm alone, trap integration, itl4 = 100 and gmin = 1e-10 each still
+stopped there. A 0.1 ns step limit passed, and every macro run uses it.
+rshunt stays, which adds about 1 pA a node to the leakage figures.
+
+**V_K moves with temperature.** Shown by the reference's own sweep in the
+erase_drv work: V_K is 0.67 V at -40 C, 0.79 V at 27 C and 1.03 V at 125 C.
+Scaled, code 15 reaches about 0.47 V cold, below the ss flip kick at -40 C
+(0.485 V), and about 0.73 V hot, past the -0.6 V bound. Not fixed in this
+step: the reference needs a low temperature coefficient.
+
+**Standby leakage is far over the limit.** Shown by the leak bench at ff_hot
+(2,237 nA for the array alone, holding 0) and the single-cell study. The kick
+block adds 337 nA and tamper 131 nA at ff, 125 C, 1.32 V by their own
+benches. Not fixed in this step.
