@@ -42,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spicerun.SimulationError, crossing.WaveformError) as error:
-        print("read bench failed: {}".format(error), file=sys.stderr)
-        sys.exit(1)
+    spicerun.bench_main(main, "read")

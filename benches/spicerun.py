@@ -11,6 +11,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -73,7 +74,24 @@ def macro_includes():
 
 
 def run(deck, name, minutes=20):
-    """Runs one deck in the bench's folder; returns ngspice's output."""
+    """Runs one deck in the bench's folder; returns ngspice's output.
+
+    A run that stops on 'timestep too small' under gear integration is run
+    once more with trapezoidal integration: the whole macro does so at a few
+    corners as a cell flips or a Schmitt trigger switches (design notes,
+    section 3). Both logs are kept.
+    """
+    output = _run_once(deck, name, minutes)
+    if output is None and re.search(r"(?m)^\.option.*method=gear", deck):
+        trap = re.sub(r"(?m)^(\.option.*)method=gear", r"\1method=trap", deck)
+        output = _run_once(trap, name + "_trap", minutes)
+    if output is None:
+        raise SimulationError("{}: ngspice failed, see {}.log".format(name, name))
+    return output
+
+
+def _run_once(deck, name, minutes):
+    """ngspice's output, or None when the run stopped on a too small timestep."""
     work = folder()
     init = os.path.join(work, ".spiceinit")
     if not os.path.exists(init):
@@ -90,7 +108,9 @@ def run(deck, name, minutes=20):
     output = result.stdout + result.stderr
     with open(os.path.join(work, name + ".log"), "w") as handle:
         handle.write(output)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", output):
+    if re.search(r"(?i)timestep too small", output):
+        return None
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted", output):
         raise SimulationError("{}: ngspice failed, see {}.log".format(name, name))
     return output
 
@@ -126,3 +146,14 @@ def standalone(work, process="tt", vdd=1.2, temp=27.0):
         "SIGNOFF_TEMP": "{:g}".format(temp),
         "SIGNOFF_PROCESS": process,
     })
+
+
+def bench_main(main, name):
+    """Runs a command bench's main; a failed simulation or measurement exits 1."""
+    from meas import crossing
+
+    try:
+        main()
+    except (SimulationError, crossing.WaveformError) as error:
+        print("{} bench failed: {}".format(name, error), file=sys.stderr)
+        sys.exit(1)

@@ -43,7 +43,35 @@ The macro's pins are listed in the table below.
 
 ## 3. Results
 
-RESULTS_TABLE
+The figures below are from the schematic (no layout is drawn yet) at tt,
+27 C, from the runs named in docs/design-notes.md, sections 1 and 4, all made
+on 2026-12-24. No figure comes from an extracted layout or from the model,
+which is not built yet. At the other corners the macro
+reads back 1024 bits at ff_hot and fs_cold but fails at ss_cold and sf_cold,
+and the erase fails cold; signoff/pending lists every row not met with its
+figure, and docs/design-notes.md gives the corner figures.
+
+| Row (the specification's limit) | Figure at tt | Run | Met at tt |
+|---|---|---|---|
+| function_typical (1024 bits) | 1024 bits correct | macro bench, 1.2 V | yes |
+| erase_time (20 ns) | 4.97 ns, worst of four patterns | erase bench, 1.2 V | yes |
+| erase_time_stretch (5 ns, stretch) | 4.97 ns | erase bench, 1.2 V | yes |
+| erase_holds_one (512) | 512 | erase bench, 1.2 V | yes |
+| well_fbb (400 mV) | 313 mV, worst of four patterns | erase bench, 1.2 V | yes |
+| rail_limit (-0.6 V) | -0.549 V at code 15 | erase bench, 1.2 V | yes |
+| erase_margin (30 mV) | 82.1 mV, worst of 40 seeds, -40 C | margin bench, 1.08 V | yes |
+| read_access (4 ns) | 2.12 ns at -40 C, 1.70 ns at 125 C | read bench, 1.08 V | yes |
+| hold_snm (200 mV, mean - 3 sigma) | 236.5 mV at 125 C | snm bench, 1.08 V, 40 seeds | yes |
+| standby_leakage (600 nA, ff_hot) | 2614 nA at ff_hot | leak bench | no |
+| erase_energy (25 pJ) | 17.2 pJ, checkerboard at the trimmed code, 400 ns | erase bench, 1.2 V | yes |
+| model_agreement, trim_code, logic and flow rows | not built yet | | no |
+
+![Erase of the checkerboard at code 15](docs/erase_tt.png)
+
+The plot shows one erase from the erase bench at tt, 1.2 V, 27 C (schematic,
+2026-12-24, made by study/plot_erase.py from the run's waveforms). The first
+10 ns are the run's power-up. RAIL kicks to -0.49 V, NWE drops by 0.28 V, and
+the stored 0 flips about 1 ns after the kick.
 
 ## 4. Use
 
@@ -58,8 +86,9 @@ contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 Rows not met yet are listed in signoff/pending with their figures, so the
 run ends in SIGNOFF OPEN until they are closed.
 
-The tools used are ngspice 45, xschem, Python 3 with numpy, scipy and pytest,
-and the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the Python packages.
+The tools used are ngspice 45, xschem, Python 3 with numpy, pytest and
+pytest-xdist, and the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs the
+Python packages. study/plot_erase.py also needs matplotlib.
 
 ## 5. Files
 

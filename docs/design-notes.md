@@ -139,7 +139,12 @@ with reltol 1e-3 and a 0.5 ns step limit, which stopped at 91.6 ns as the
 Schmitt trigger of the 8 ns release delay (lg_rcd8) switched. rshunt of
 1 Tohm alone, trap integration, itl4 = 100 and gmin = 1e-10 each still
 stopped there. A 0.1 ns step limit passed, and every macro run uses it.
-rshunt stays, which adds about 1 pA a node to the leakage figures.
+rshunt stays, which adds about 1 pA a node to the leakage figures. The erase
+bench at fs_cold still stopped the same way at 26.3 ns, during the kick, in
+the first whole run of signoff; the same deck ran through with trapezoidal
+integration (188 s) and with a 0.05 ns step limit (299 s). A command bench's
+run that stops on a too small timestep is now run once more with
+trapezoidal integration (benches/spicerun.py), and both logs are kept.
 
 **V_K moves with temperature.** Shown by the reference's own sweep in the
 erase_drv work: V_K is 0.67 V at -40 C, 0.79 V at 27 C and 1.03 V at 125 C.
@@ -148,6 +153,84 @@ Scaled, code 15 reaches about 0.47 V cold, below the ss flip kick at -40 C
 step: the reference needs a low temperature coefficient.
 
 **Standby leakage is far over the limit.** Shown by the leak bench at ff_hot
-(2,237 nA for the array alone, holding 0) and the single-cell study. The kick
-block adds 337 nA and tamper 131 nA at ff, 125 C, 1.32 V by their own
-benches. Not fixed in this step.
+(`signoff sim signoff/gopzero.toml leak --corner ff_hot`): 2,614 nA for the
+array and the erase drivers holding 0, 1,762 nA holding 1; the array alone
+holding 0 gave 2,237 nA. The tamper block adds 131 nA at ff, 125 C, 1.32 V by
+its own bench. Not fixed in this step.
+
+**The trim lands at code 11 at tt.** Shown by the erase bench at tt
+(benches/erase.py run outside signoff with the tt header, 1.2 V, 27 C): the
+lowest code that erases the checkerboard at 27 C and 1.08 V is 11, so the
+trimmed code is already 15. The DC flip kick at tt is 0.375 V (code 10), but
+in the array the rail droops from -0.381 V to -0.302 V over the kick at code
+10 (the bitline leak above), and the cells near the threshold do not finish.
+An ss part will be rejected by the trim search. The fix is the bitline leak.
+
+**A tamper edge right after power-up gave 424 mV of well bias.** Shown by the
+first erase bench runs at tt, whose tamper edge came 0.5 ns after the
+power-up BUSY pulse of the run ended: the share capacitor of the well driver
+had not been emptied, so NWE fell to 0.656 V with VDD at 1.08 V. The erase
+bench now places the edge 20 ns into the run, and the same trim runs give
+288 mV (signoff run of 2026-12-24, erase bench, tt). A part that is tampered
+within a few nanoseconds of power-up is not covered yet.
+
+## 4. Whole-macro results at tt
+
+The benches below ran the whole macro (every block on transistors) at tt,
+27 C, schematic, on 2026-12-24. The macro figures come from benches/macro.py
+run outside signoff with the tt header of benches/spicerun.py; the others
+from the first whole `signoff run signoff/gopzero.toml` of the project.
+
+| Bench | Figure | Value |
+|---|---|---|
+| macro (1.2 V) | bits correct of 1024 | 1024 (512 a pattern) |
+| erase (1.2 V) | erase time, worst of four patterns | 4.97 ns |
+| erase (1.2 V) | cells holding 1, four patterns | 512 (none failing) |
+| erase (1.2 V) | well bias, worst pattern | 313 mV |
+| erase (1.2 V) | energy, checkerboard at the trimmed code, 400 ns run | 17.2 pJ |
+| erase (1.2 V) | RAIL at code 15, all ones | -0.549 V |
+| erase (1.2 V) | release bump of RAIL at code 15 | +1.1 mV |
+| erase (1.2 V) | largest cell |Vds| / |Vgs| | 1.75 / 1.78 V |
+| erase (27 C, 1.08 V) | lowest code that erases the checkerboard | 11 |
+| read (1.08 V) | WL 50% to Q 50%, -40 C / 125 C | 2.12 / 1.70 ns |
+| margin (1.08 V, -40 C) | trimmed kick minus flip kick, worst of 40 seeds | 82.1 mV |
+
+At the other corners the same run gave, for the erase bench: ff_hot 3.51 ns,
+512 cells, RAIL -0.638 V at code 15 and a device stress of 1.95 V (Vds) and
+1.99 V (Vgs); sf_cold and ss_cold no erase (0 and -1 cells, RAIL only
+-0.49 V and -0.325 V at code 15), with the ss part rejected by the trim
+search (lowest code 12). The margin bench's worst seeds were 80.0 mV (ff_hot),
+85.4 mV (fs_cold), 53.9 mV (sf_cold) and 25.8 mV (ss_cold). The macro bench
+read back 1024 bits at tt, ff_hot and fs_cold, 761 at sf_cold (cells not
+erased) and 256 at ss_cold, where every read returns 0. The read bench gave
+1.24-2.41 ns at every corner but ss_cold, where Q does not follow a stored 0
+at either temperature; the sense timing at ss is the first thing to look at.
+The erase bench at fs_cold stopped on a too small timestep in that run; run
+again with the trapezoidal retry (`signoff sim signoff/gopzero.toml erase
+--corner fs_cold`) it gave 512 - 256 = 256 cells (all zeros fail to flip),
+383.9 mV of well bias and -0.543 V at code 15.
+
+The mode-change tests (tests/test_modes.py: tamper mid-read and mid-write, a
+1 ns glitch, a second edge during an erase and 1 ns and 3 ns after release,
+read-tamper-release-read with no key on Q, the release bump at code 15 and
+1.32 V) all passed at tt in `python3 -m pytest -q -n auto` on 2026-12-24.
+
+## 5. Run times (DR-9)
+
+Measured on this 8-core machine on 2026-12-24, schematic, tt:
+
+| Run | Wall time | CPU time |
+|---|---|---|
+| macro bench, two patterns side by side (0.6 us each) | 26 min | 52 min |
+| one 85 ns array erase run of the whole macro | about 2.5 min | 2.5 min |
+| erase bench (trim in two rounds of four, five runs at the corner) | 5 min | 20 min |
+| mode-change tests, eight whole-macro runs on eight workers | 4.7 min | about 35 min |
+| margin bench, one seed (eleven single-cell runs) | 5 s | 5 s |
+
+The whole macro simulates at about 2 to 2.5 s of CPU a nanosecond of circuit
+time with reltol 1e-3 and a 0.1 ns step limit. PSP103 evaluation is 5 to 8 us
+a device and iteration, and the macro has about 3,300 transistors. At five
+corners the macro bench alone takes about 260 CPU-minutes, over the plan's
+120 for the whole of CI. The target of DR-9 is not met; on this 8-core
+machine CI fits within its time because the corners, patterns and erase runs
+go side by side.
