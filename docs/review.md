@@ -12,13 +12,13 @@ stated.
 |---|---|---|---|---|---|
 | DR-1 | A kick that scales with VDD cannot carry a 27 C trim to -40 C and still stay above -0.6 V at 1.32 V | serious | Plates swing between a fixed level V_K and VSS (kick block), so the depth per code is the same at every supply: 53.0 mV + 33.5 mV a code at 1.08 V, 48.6 mV + 34.0 mV a code at 1.2 V (erase_drv block bench) | erase bench (rail_min_v, trim_code), margin bench at -40 C, cell window study | Supply independence shown at tt. V_K moves with temperature (0.67 V at -40 C, 1.03 V at 125 C in the reference's own sweep), which the erase bench at ff_hot and the cold margin rows will show; open |
 | DR-2 | Flip kick, hold SNM and leakage pull against each other | serious | PR weak (0.15/4.0), NR 0.5 um, NL 3x the pass gate | study/cell_window.py (design notes, section 1), snm bench, leak bench | Window open at tt, ff, fs, sf; ss flip kick at 27 C is 0.433 V, at code 11-12. Hold SNM and leakage miss at ff, 125 C; open |
-| DR-3 | Bitline charge and all-zero data droop the rail | serious | BLCLR pulls BL and BLB to VSS, then they float; erase bench adds all-zero and one-zero patterns | erase bench (zeros, onezero), periph_kickleak block bench | The floating BLB, once below VSS, turns on every NMOS on it whose gate is at VSS: about 12 uA a column pair into RAIL at tt (design notes, section 3); open |
+| DR-3 | Bitline charge and all-zero data droop the rail | serious | BLCLR pulls BL and BLB to VSS, then they float; erase bench adds all-zero and one-zero patterns | erase bench (zeros, onezero), periph_kickleak block bench | The floating BLB, once below VSS, turns on every NMOS on it whose gate is at VSS: about 12 uA a column pair into RAIL at tt (design notes, section 3). The rail droops from -0.381 V to -0.299 V at code 10, the trim lands at code 11 at tt, and all zeros fail to flip at fs_cold; open |
 | DR-4 | A diode clamp cannot hold the well against a fast pull-down | serious | Well drop set by charge sharing with a MIM held at VSS, clamp as backstop; the share capacitor is reset only while NWE is tied | erase bench (well_fbb_mv), erase_drv block bench, test_second_edge_after_release_keeps_well_bias | 282 mV at 1.08 V and 312 mV at 1.2 V at tt; a second KICK without a re-tie adds no drop |
-| DR-5 | Tamper during an access dumps bitline charge into the kicked cells | serious | KICK waits for the far-end wordlines low, the sensed bitlines low and the end of BLCLR | test_tamper_mid_read, test_tamper_mid_write | see the test results in the design notes |
+| DR-5 | Tamper during an access dumps bitline charge into the kicked cells | serious | KICK waits for the far-end wordlines low, the sensed bitlines low and the end of BLCLR | test_tamper_mid_read, test_tamper_mid_write | both pass at tt (all 256 cells at 1 after release); other corners not run |
 | DR-6 | One-shot without re-arm, end not visible at the pins | serious | Re-armable timer restarted by every edge, BUSY pin, TRIM latched at the edge | tamper block bench, test_tamper_glitch_gives_whole_erase, test_second_edge_during_erase_extends_it, test_second_edge_after_release_keeps_well_bias | tamper bench at tt: T_E 29.6 ns, re-arm 1.96 ns after HOLDOFF falls |
-| DR-7 | Key data survives in the output latch, the input registers or a late sense | serious | ERASE clears the SA output latch, the input registers and the cycle state, and blocks SAE | test_key_not_on_q_after_release, periph_sa and ctrl block benches | see the test results in the design notes |
-| DR-8 | Device stress during the kick near 2 V | serious | erase bench prints the largest |Vds| and |Vgs| of the cell devices | erase bench (stress_vds_v, stress_vgs_v) | Only the cells' devices are computed; the holder gate switches see about 1.75-1.9 V (erase_drv bench). Datasheet statement not written yet |
-| DR-9 | CI time | serious | Two macro patterns and the erase runs side by side; 5 ns cycle; SNM from a DC butterfly; margin from a single-cell bench | run times in the design notes | The whole macro simulates at about 2 s a nanosecond; see the design notes |
+| DR-7 | Key data survives in the output latch, the input registers or a late sense | serious | ERASE clears the SA output latch, the input registers and the cycle state, and blocks SAE | test_key_not_on_q_after_release, periph_sa and ctrl block benches | passes at tt: 0xA5 read, Q = 0x00 after release, 0xFF on the next read |
+| DR-8 | Device stress during the kick near 2 V | serious | erase bench prints the largest |Vds| and |Vgs| of the cell devices | erase bench (stress_vds_v, stress_vgs_v) | 1.75 / 1.78 V at tt and 1.95 / 1.99 V at ff_hot, where the rail passes -0.6 V. Only the cells' devices are computed; the holder gate switches see about 1.75-1.9 V (erase_drv bench). Datasheet statement not written yet |
+| DR-9 | CI time | serious | Two macro patterns and the erase runs side by side; 5 ns cycle; SNM from a DC butterfly; margin from a single-cell bench | run times in the design notes, section 5 | The first whole CI took 67 min on 8 cores, far over 120 CPU-minutes; open |
 
 ## 2. Lesser observations
 
