@@ -107,7 +107,7 @@ def test_second_edge_during_erase_extends_it(bench):
 
 @pytest.mark.parametrize("after_release", [1e-9, 3e-9])
 def test_second_edge_after_release_keeps_well_bias(bench, after_release):
-    # HOLDOFF falls 0.38 ns + T_E after the edge; tamper block bench at tt: T_E 29.6 ns
+    # HOLDOFF falls T_E after the edge: 29.6 ns at tt in the tamper block bench
     seq = sequence.Sequence()
     seq.idle(3)
     first = seq.time
@@ -118,6 +118,8 @@ def test_second_edge_after_release_keeps_well_bias(bench, after_release):
     hold_off = crossing.first_crossing(time, v["xtop.holdoff"], 0.6, rising=False, after=edge(time, v, 1.2))
     second = crossing.first_crossing(time, v["tamper"], 0.6, after=first + 10e-9)
     print("second edge {:.2f} ns after HOLDOFF fell".format((second - hold_off) * 1e9))
+    # the case is an edge during release, after HOLDOFF has fallen
+    assert 0 < second - hold_off < 5e-9
     assert well_bias(time, v, 1.2) <= 0.4
     assert np.min(v["xtop.rail"]) >= -0.6
     assert ones(v, 1.2) == 256
