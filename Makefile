@@ -26,15 +26,12 @@ build/spice/%.spice: xschem/%.sch
 	  -o build/spice -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt' $@
 
-# ---- generated schematics, netlists and .ic files match their generators ------
+# ---- generated netlists and .ic files match their generators ------------------
 generated:
 	@mkdir -p build/generated
 	$(PYTHON) spice/array.py > build/generated/array.spice
 	cmp build/generated/array.spice spice/array.spice
 	$(PYTHON) benches/patterns.py --check
-	$(PYTHON) xschem/gen/periph.py --check
-	$(PYTHON) xschem/gen/kick.py --check
-	$(PYTHON) xschem/gen/logic.py --check
 
 # ---- the macro bench at typical ------------------------------------------------
 sim: netlist

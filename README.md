@@ -96,7 +96,7 @@ The project is organised in the folders below.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells; xschem/gen/ types out all but bitcell.sch from device tables |
+| xschem/ | leaf cells, edited as schematics |
 | spice/ | blocks above the leaf cells and the top, spice/gopzero.spice; array.py types out array.spice |
 | benches/ | signoff benches (decks and Python command benches), pin drivers, block benches in benches/blocks/ |
 | meas/ | crossing-time and SNM measurements |
