@@ -22,7 +22,7 @@ xkick KICK HOLDOFF T0 T1 T2 T3 RAIL VDD VSS kick
 * ---- row decoder and array ----------------------------------------------------
 xdec RA0 RA1 RA2 RA3 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ VDD VSS decoder
++ RAIL VDD VSS decoder
 
 xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15

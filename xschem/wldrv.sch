@@ -14,6 +14,7 @@ C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=PA}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=PB}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=EN}
 C {devices/opin.sym} -400 -210 0 0 {name=p4 lab=WL}
+C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=WLS}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -62,6 +63,7 @@ T {MPO: 2.0/0.13, WL 10-90% < 0.3 ns into about 20 fF} 1140 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=MNO l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l29 lab=WL}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l30 lab=WLN}
-C {devices/lab_pin.sym} 1820 290 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 1820 290 0 1 {name=l31 lab=WLS}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l32 lab=VSS}
-T {MNO: 1.0/0.13, as MPO, WL low fast on WLEN fall} 1740 320 0 0 0.2 0.2 {}
+T {MNO: 1.0/0.13, as MPO, WL low fast on WLEN fall. Source on WLS (RAIL):
+an unselected WL follows the kicked rail, so pass gates of cells at 1 stay off} 1740 320 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 VNWE NWE 0 {vdd}
 VRAIL RAIL 0 0
-XDEC RA0 RA1 RA2 RA3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS decoder
+XDEC RA0 RA1 RA2 RA3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VSS VDD VSS decoder
 * load: the whole 16 x 16 array (32 pass gates and 5.6 fF wire on every WL)
 XARR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 NWE RAIL VDD VSS array
 * bitlines held at VDD as if precharged (weak, 10 kohm)
