@@ -2,22 +2,22 @@
 # ==============================================================================
 # benches/margin.py    erase margin of one seeded cell
 # ==============================================================================
-"""One cell with its own mismatch draw, its RAIL and NWE driven by kick and
-well waveforms through the drivers' source impedance.
+"""One cell with its own mismatch draw, its RAIL and NWE driven by the kick
+and well drivers' waveforms at the corner, scaled for a bisection.
 
-The waveform shapes and the code-to-depth table come from the kick and well
-driver bench at tt, 1.08 V (benches/blocks/erase_drv_108.sp): depth
-53.0 mV + 33.5 mV a code, 10-90% kick in 0.56 ns, well drop 282 mV. They
-are not yet the rail and well waveforms of the array at each corner.
-
-A bisection of the depth finds the shallowest flipping kick at 27 C and
-1.08 V; the trimmed code is the first code at least that deep, plus 4.
-A second bisection at the row's temperature gives the shallowest flipping
-kick there, and margin_mv is the trimmed depth minus it.
+The kick block and the well driver run on the array's RAIL and NWE load at
+code 0 and code 15, at the trim point (27 C, 1.08 V) and at the row's
+temperature and supply; depth is linear in the code between them. The
+trimmed code is found as the production trim finds it, on nominal devices:
+the shallowest kick that flips a cell without mismatch at the trim point,
+the first code at least that deep, plus four. It is therefore the same in
+every seed of a corner. margin_mv is the trimmed code's depth at the row's
+point less the shallowest kick that flips the seeded cell there.
 """
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -27,21 +27,57 @@ from benches import spicerun  # noqa: E402
 from meas import crossing  # noqa: E402
 
 TRIM_TEMP, TRIM_VDD = 27.0, 1.08
-DEPTH_CODE0, DEPTH_LSB = 0.0530, 0.0335
-WELL_DROP = 0.282
-KICK_AT, RELEASE_AT, STOP = 2e-9, 25e-9, 45e-9
-STEPS = 5
-LOW, HIGH = 0.15, 0.60
+ERASE_AT, KICK_AT, HOLD_END, KICK_END, STOP = 1e-9, 4e-9, 30e-9, 32e-9, 60e-9
+LOW, HIGH = 0.15, 0.65
+RESOLUTION = 0.002
+LAST_TRIM_CODE = 11
 
-DECK = """* margin: one seeded cell, kick {depth:.4f} V
+# ---- array load ---------------------------------------------------------------
+# RAIL and NWE of the 16 x 16 array with every cell at 1, from a 0.5 V ramp at
+# tt (schematic): 1.22 pF and 0.175 pF. The all-zero flip charge is not in it.
+RAIL_LOAD, WELL_LOAD = "1.22p", "0.175p"
+
+DRIVERS = """* margin: kick and well drivers, codes 0 and 15
 {header}
 {netlist}
+.include {root}/spice/kick.spice
+.param code_bit=0
 vdd vdd 0 {{vdd}}
-vrail srail 0 pwl(0 0 {k0} 0 {k1} {rail} {r0} {rail} {r1} 0)
+vera ee 0 pwl(0 0 {erase} 0 {erase_up} {{vdd}})
+vhold hh 0 pwl(0 0 {erase} 0 {erase_up} {{vdd}} {hold_end} {{vdd}} {hold_down} 0)
+vkick kk 0 pwl(0 0 {kick} 0 {kick_up} {{vdd}} {kick_end} {{vdd}} {kick_down} 0)
+vtrim tt 0 {{code_bit*vdd}}
+rera ee erase 200
+rhold hh holdoff 200
+rkick kk kick 200
+rtrim tt trim 200
+xkick kick holdoff trim trim trim trim rail vdd 0 kick
+xwell kick erase nwe vdd 0 welldrv
+crail rail 0 {rail_load}
+cwell nwe 0 {well_load}
+.control
+set num_threads=1
+save v(rail) v(nwe)
+tran 0.05n {stop} 0 0.2n
+wrdata {name}_c0.txt v(rail) v(nwe)
+alterparam code_bit=1
+reset
+tran 0.05n {stop} 0 0.2n
+wrdata {name}_c15.txt v(rail) v(nwe)
+.endc
+.end
+"""
+
+CELL = """* margin: one cell, kick {depth:.4f} V
+{header}
+{netlist}
+{nominal}
+vdd vdd 0 {{vdd}}
+vrail srail 0 pwl({rail})
 rrail srail rail 20
-vwell swell 0 pwl(0 {{vdd}} {k0} {{vdd}} {w1} {{vdd-{drop}}} {r1} {{vdd-{drop}}} {w2} {{vdd}})
+vwell swell 0 pwl({well})
 rwell swell nwe 100
-xcell bl blb 0 nwe rail vdd 0 bitcell
+xcell bl blb 0 nwe rail vdd 0 {cell}
 * floating bitlines of 16 cells and wire
 cbl bl 0 20f
 cblb blb 0 20f
@@ -55,58 +91,144 @@ wrdata {name}.txt v(xcell.q)
 """
 
 
-def flips(depth, temp, vdd, name):
-    """True when the cell flips during the kick and holds 1 after release."""
-    deck = DECK.format(depth=depth, header=spicerun.header(temp, vdd), netlist=spicerun.netlist(),
-                       k0=KICK_AT, k1=KICK_AT + 0.7e-9, rail=-depth, r0=RELEASE_AT, r1=RELEASE_AT + 1e-9,
-                       w1=KICK_AT + 1.5e-9, w2=RELEASE_AT + 8e-9, drop=WELL_DROP, stop=STOP, name=name)
+def nominal_cell():
+    """The bitcell with its mismatch switched off (mm_ok=0 on every device)."""
+    text = open(os.environ["SIGNOFF_NETLIST"]).read()
+    found = re.search(r"(?ims)^\.subckt\s+bitcell\b.*?^\.ends", text)
+    if not found:
+        raise spicerun.SimulationError("no bitcell in the netlist")
+    body = re.sub(r"(?im)^\.subckt\s+bitcell\b", ".subckt bitcell_nominal", found.group(0))
+    body = re.sub(r"(?im)^(x\S+\s.*\bsg13_lv_[np]mos\b.*)$", r"\1 mm_ok=0", body)
+    if "mm_ok=0" not in body:
+        raise spicerun.SimulationError("no lv device found in the bitcell")
+    return body
+
+
+def drivers(temp, vdd, tag):
+    """RAIL and NWE of the kick and well drivers at codes 0 and 15: two (time, rail, nwe)."""
+    name = "drivers_{}".format(tag)
+    deck = DRIVERS.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(),
+                          root=spicerun.ROOT, erase=ERASE_AT, erase_up=ERASE_AT + 0.1e-9,
+                          kick=KICK_AT, kick_up=KICK_AT + 0.1e-9, hold_end=HOLD_END,
+                          hold_down=HOLD_END + 0.1e-9, kick_end=KICK_END, kick_down=KICK_END + 0.1e-9,
+                          rail_load=RAIL_LOAD, well_load=WELL_LOAD, stop=STOP, name=name)
     spicerun.run(deck, name)
-    time, v = crossing.read_wrdata(os.path.join(spicerun.folder(), name + ".txt"), ["q"])
-    q = v["q"]
-    return float(np.interp(RELEASE_AT, time, q)) > 0.9 * vdd and q[-1] > 0.5 * vdd
+    runs = []
+    for code in (0, 15):
+        path = os.path.join(spicerun.folder(), "{}_c{}.txt".format(name, code))
+        time, v = crossing.read_wrdata(path, ["rail", "nwe"])
+        runs.append((time, v["rail"], v["nwe"]))
+    return runs
 
 
-def shallowest(temp, vdd, tag):
-    """Upper end of the bracket of the shallowest flipping kick, or None."""
-    if not flips(HIGH, temp, vdd, "{}_high".format(tag)):
+def kick_depth(time, rail):
+    """Depth of the kick: RAIL before the kick less its lowest point during it."""
+    before = float(np.interp(KICK_AT - 0.5e-9, time, rail))
+    during = rail[(time > KICK_AT) & (time < HOLD_END)]
+    if during.size == 0:
+        raise crossing.WaveformError("no samples during the kick")
+    return before - float(np.min(during))
+
+
+def depth_line(depth0, depth15):
+    """Depth per code, linear between codes 0 and 15: (depth at 0, step)."""
+    if not depth15 > depth0 > -0.05:
+        raise crossing.WaveformError("kick depths out of order: {:.4f} {:.4f}".format(depth0, depth15))
+    return depth0, (depth15 - depth0) / 15.0
+
+
+def trimmed_code(flip, depth0, step):
+    """First code at least as deep as the flip kick plus four, or None when no code up to 11 is."""
+    lowest = max(0, math.ceil((flip - depth0) / step - 1e-9))
+    if lowest > LAST_TRIM_CODE:
         return None
-    low, high = LOW, HIGH
-    for step in range(STEPS):
-        middle = 0.5 * (low + high)
-        if flips(middle, temp, vdd, "{}_{}".format(tag, step)):
-            high = middle
-        else:
-            low = middle
-    return high
+    return lowest + 4
 
 
-def depth(code):
-    return DEPTH_CODE0 + DEPTH_LSB * code
+def pwl(time, values, scale=1.0, offset=0.0):
+    """PWL text of a waveform, thinned to the points that matter."""
+    keep = [0]
+    for k in range(1, len(time) - 1):
+        if abs(values[k] - values[keep[-1]]) > 2e-3 or time[k] - time[keep[-1]] > 2e-9:
+            keep.append(k)
+    keep.append(len(time) - 1)
+    return " ".join("{:.4g} {:.5g}".format(time[k], offset + scale * (values[k] - offset)) for k in keep)
 
 
-def trimmed_code(warm):
-    """First code at least as deep as the shallowest flipping kick, plus 4, at most 15."""
-    return min(max(0, math.ceil((warm - DEPTH_CODE0) / DEPTH_LSB)) + 4, 15)
+class Point:
+    """The drivers' waveforms at one temperature and supply."""
+
+    def __init__(self, temp, vdd, tag):
+        self.temp, self.vdd = temp, vdd
+        shallow, (self.time, self.rail, self.well) = drivers(temp, vdd, tag)
+        self.depth15 = kick_depth(self.time, self.rail)
+        self.depth0, self.step = depth_line(kick_depth(shallow[0], shallow[1]), self.depth15)
+
+    def depth(self, code):
+        return self.depth0 + self.step * code
+
+    def flips(self, depth, cell, name):
+        """True when the cell flips during the kick and holds 1 after release."""
+        rest = float(self.rail[0])
+        deck = CELL.format(depth=depth, header=spicerun.header(self.temp, self.vdd),
+                           netlist=spicerun.netlist(), nominal=nominal_cell(),
+                           rail=pwl(self.time, self.rail, depth / self.depth15, rest),
+                           well=pwl(self.time, self.well), cell=cell, stop=STOP, name=name)
+        spicerun.run(deck, name)
+        time, v = crossing.read_wrdata(os.path.join(spicerun.folder(), name + ".txt"), ["q"])
+        q = v["q"]
+        return float(np.interp(HOLD_END, time, q)) > 0.9 * self.vdd and q[-1] > 0.5 * self.vdd
+
+    def shallowest(self, cell, tag):
+        """Upper end of the bracket of the shallowest flipping kick, or None."""
+        if not self.flips(HIGH, cell, "{}_high".format(tag)):
+            return None
+        low, high = LOW, HIGH
+        step = 0
+        while high - low > RESOLUTION:
+            middle = 0.5 * (low + high)
+            if self.flips(middle, cell, "{}_{}".format(tag, step)):
+                high = middle
+            else:
+                low = middle
+            step += 1
+        return high
 
 
 def main():
     temp, vdd = spicerun.corner_temp(), spicerun.corner_vdd()
-    warm = shallowest(TRIM_TEMP, TRIM_VDD, "warm")
+    trim = Point(TRIM_TEMP, TRIM_VDD, "trim")
+    row = Point(temp, vdd, "row")
+    print("depth_code0_trim_mv = {:.1f}".format(trim.depth0 * 1e3))
+    print("depth_lsb_trim_mv = {:.2f}".format(trim.step * 1e3))
+    print("depth_code0_mv = {:.1f}".format(row.depth0 * 1e3))
+    print("depth_lsb_mv = {:.2f}".format(row.step * 1e3))
+
+    warm = trim.shallowest("bitcell_nominal", "warm")
     if warm is None:
         print("holds_one = 0")
-        print("no kick up to {} V flips the cell at 27 C: no margin".format(HIGH), file=sys.stderr)
+        print("no kick up to {} V flips the nominal cell at 27 C: no trim".format(HIGH), file=sys.stderr)
         return
-    trimmed = trimmed_code(warm)
-    print("trim_code = {}".format(trimmed))
-    print("flip_warm_mv = {:.1f}".format(warm * 1e3))
-    holds = flips(depth(trimmed), temp, vdd, "trimmed")
+    code = trimmed_code(warm, trim.depth0, trim.step)
+    print("flip_warm_nominal_mv = {:.1f}".format(warm * 1e3))
+    if code is None:
+        print("trim_rejected = 1")
+        print("holds_one = 0")
+        print("the nominal cell needs a code past {}: the part is rejected".format(LAST_TRIM_CODE),
+              file=sys.stderr)
+        return
+    print("trim_rejected = 0")
+    print("trim_code = {}".format(code))
+    print("trimmed_depth_mv = {:.1f}".format(row.depth(code) * 1e3))
+
+    holds = row.flips(row.depth(code), "bitcell", "trimmed")
     print("holds_one = {}".format(int(holds)))
-    cold = shallowest(temp, vdd, "cold")
+    cold = row.shallowest("bitcell", "cold")
     if cold is None:
         print("no kick up to {} V flips the cell at {:g} C: no margin".format(HIGH, temp), file=sys.stderr)
         return
     print("flip_mv = {:.1f}".format(cold * 1e3))
-    print("margin_mv = {:.1f}".format((depth(trimmed) - cold) * 1e3))
+    print("margin_mv = {:.1f}".format((row.depth(code) - cold) * 1e3))
 
 
 if __name__ == "__main__":
