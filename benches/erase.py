@@ -52,13 +52,19 @@ def judge(time, v, supply):
         seconds, last = crossing.erase_time(time, v["tamper"], cells, supply, release)
     except crossing.WaveformError:
         seconds, last = float("inf"), None
+    rail, well = v["xtop.rail"], v["xtop.nwe"]
+    # droop seen by the last cell: the rail's lowest point up to its flip against the rail then
+    droop = float("nan")
+    if last is not None:
+        flipped = crossing.first_crossing(time, v["tamper"], 0.5 * supply) + seconds
+        before = time <= flipped
+        droop = float(np.interp(flipped, time, rail)) - float(np.min(rail[before]))
     edge = crossing.first_crossing(time, v["tamper"], 0.5 * supply)
     idle = (time > edge - 6e-9) & (time < edge - 0.5e-9)
     current = -v["i(vdd)"]
     window = time >= edge
     energy = supply * (np.trapezoid(current[window], time[window])
                        - np.mean(current[idle]) * (time[-1] - edge))
-    rail, well = v["xtop.rail"], v["xtop.nwe"]
     stress_ds, stress_gs = 0.0, 0.0
     for c in CELLS:
         q, qb = v["{}.q".format(c)], v["{}.qb".format(c)]
@@ -73,6 +79,7 @@ def judge(time, v, supply):
         "last": last,
         "well_fbb": supply - float(np.min(well[time >= edge])),
         "rail_min": float(np.min(rail)),
+        "droop": droop,
         "rail_after": float(np.max(rail[time > release])),
         "energy": energy,
         "vds": stress_ds,
@@ -136,6 +143,8 @@ def main():
     for pattern, figures in zip(PATTERNS, results):
         print("time_{}_ns = {:.3f}".format(pattern, figures["seconds"] * 1e9))
         print("failing_{} = {}".format(pattern, figures["failing"]))
+        if figures["droop"] == figures["droop"]:
+            print("droop_{}_mv = {:.1f}".format(pattern, figures["droop"] * 1e3))
         for key in worst:
             worst[key] = max(worst[key], figures[key])
     deepest = results[len(PATTERNS)]
