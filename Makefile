@@ -12,7 +12,7 @@ PYTHON      ?= python3
 SCHEMATICS  := $(wildcard xschem/*.sch)
 NETLISTS    := $(patsubst xschem/%.sch,build/spice/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist generated block sim test pytest signoff clean
+.PHONY: all netlist generated block sim test pytest signoff crossings modes clean
 
 all: netlist generated
 
@@ -55,6 +55,17 @@ block: netlist
 	@mkdir -p build/blocks/$(B)
 	cp $(SPICEINIT) build/blocks/$(B)/.spiceinit
 	cd build/blocks/$(B) && ngspice -b $(CURDIR)/benches/blocks/$(B).sp 2>&1 | tee run.log
+
+# ---- outside CI: crossings of the ranges, mode changes at every corner ----------
+crossings: netlist
+	$(PYTHON) study/crossings.py
+
+CORNERS := tt ss_cold ff_hot sf_cold fs_cold
+modes: netlist
+	@for corner in $(CORNERS); do \
+	  echo "mode changes at $$corner"; \
+	  GOPZERO_CORNER=$$corner $(PYTHON) -m pytest -q -n 8 -rA tests/test_modes.py; \
+	done
 
 clean:
 	rm -rf build

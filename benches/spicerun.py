@@ -115,16 +115,37 @@ def _run_once(deck, name, minutes):
     return output
 
 
-def standalone(work, process="tt", vdd=1.2, temp=27.0):
-    """Sets up a run folder outside signoff (project tests): kit models, cells."""
+def corner(name):
+    """A corner of the locked limits: (process, vdd, temp, res, cap, dio)."""
+    import tomllib
+
+    with open(os.path.join(ROOT, "signoff", "gopzero.limits.toml"), "rb") as handle:
+        limits = tomllib.load(handle)
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            dio = {"ss": "dio_ss", "ff": "dio_ff"}.get(entry["process"], "dio_tt")
+            return (entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                    "res_" + entry.get("res", "typ"), "cap_" + entry.get("cap", "typ"), dio)
+    raise SimulationError("no corner {} in the limits".format(name))
+
+
+def standalone(work, process="tt", vdd=1.2, temp=27.0, corner_name=None):
+    """Sets up a run folder outside signoff (project tests): kit models, cells.
+
+    With corner_name, the process, supply, temperature and passives are those
+    of that corner of the locked limits.
+    """
+    res, cap, dio = "res_typ", "cap_typ", "dio_tt"
+    if corner_name:
+        process, vdd, temp, res, cap, dio = corner(corner_name)
     os.makedirs(work, exist_ok=True)
     models = os.path.join(KIT, "libs.tech/ngspice/models")
     head = [
         "* {} {:g} V {:g} C".format(process, vdd, temp),
         ".lib {}/cornerMOSlv.lib mos_{}".format(models, process),
-        ".lib {}/cornerCAP.lib cap_typ".format(models),
-        ".lib {}/cornerRES.lib res_typ".format(models),
-        ".lib {}/cornerDIO.lib dio_tt".format(models),
+        ".lib {}/cornerCAP.lib {}".format(models, cap),
+        ".lib {}/cornerRES.lib {}".format(models, res),
+        ".lib {}/cornerDIO.lib {}".format(models, dio),
         ".option method=gear reltol=1e-3 rshunt=1e12",
         ".temp {:g}".format(temp),
         ".param vdd={:g}".format(vdd),
@@ -146,6 +167,7 @@ def standalone(work, process="tt", vdd=1.2, temp=27.0):
         "SIGNOFF_TEMP": "{:g}".format(temp),
         "SIGNOFF_PROCESS": process,
     })
+    return vdd
 
 
 def bench_main(main, name):

@@ -1,10 +1,11 @@
 # ==============================================================================
-# tests/test_modes.py  mode changes of the whole macro at tt
+# tests/test_modes.py  mode changes of the whole macro
 # ==============================================================================
 """Tamper during accesses, glitches, repeated edges, key leakage, release bump.
 
-Each test runs the whole macro in ngspice at tt and 27 C (1.2 V unless
-stated) from the netlists in build/spice, through the bench's pin drivers.
+Each test runs the whole macro in ngspice from the netlists in build/spice,
+through the bench's pin drivers: at tt and 27 C (1.2 V unless stated), or at
+the corner named by GOPZERO_CORNER (make modes runs every corner).
 """
 
 import os
@@ -19,12 +20,16 @@ ROWS = COLUMNS = 16
 CELLS = ["xtop.xarray.xr{}c{}.q".format(r, c) for r in range(ROWS) for c in range(COLUMNS)]
 PINS = ["q{}".format(k) for k in range(8)]
 BUSY = ["tamper", "busy", "xtop.rail", "xtop.nwe", "xtop.holdoff"]
+CORNER = os.environ.get("GOPZERO_CORNER")
+VDD = spicerun.corner(CORNER)[1] if CORNER else 1.2
+# HOLDOFF falls T_E after the edge: 29.6 ns at tt in the tamper block bench
+HOLD_TIME_TT = 30.0e-9
 
 
 @pytest.fixture
 def bench(tmp_path, request):
-    def run(seq, stop, pattern="checker", vectors=(), vdd=1.2, code=15):
-        spicerun.standalone(str(tmp_path), vdd=vdd)
+    def run(seq, stop, pattern="checker", vectors=(), vdd=VDD, code=15):
+        spicerun.standalone(str(tmp_path), vdd=vdd, corner_name=CORNER)
         seq.initial.update(macro_pins.code_levels(code))
         names = list(BUSY) + list(vectors)
         return macro_pins.simulate(seq.waves, seq.initial, names, stop, request.node.name, pattern=pattern)
@@ -66,9 +71,9 @@ def test_tamper_mid_read(bench):
     seq.tamper(seq.edges[-1] + 2.0e-9)
     seq.wait(70e-9)
     time, v = bench(seq, seq.time, vectors=CELLS + PINS)
-    assert ones(v, 1.2) == 256
-    assert pins_byte(v, time, time[-1], 1.2) == 0
-    assert release(time, v, 1.2) < time[-1] - 5e-9
+    assert ones(v, VDD) == 256
+    assert pins_byte(v, time, time[-1], VDD) == 0
+    assert release(time, v, VDD) < time[-1] - 5e-9
 
 
 def test_tamper_mid_write(bench):
@@ -78,7 +83,7 @@ def test_tamper_mid_write(bench):
     seq.tamper(seq.edges[-1] + 2.0e-9)
     seq.wait(70e-9)
     time, v = bench(seq, seq.time, vectors=CELLS)
-    assert ones(v, 1.2) == 256
+    assert ones(v, VDD) == 256
 
 
 def test_tamper_glitch_gives_whole_erase(bench):
@@ -87,8 +92,8 @@ def test_tamper_glitch_gives_whole_erase(bench):
     seq.tamper(seq.time, width=1e-9)
     seq.wait(70e-9)
     time, v = bench(seq, seq.time, vectors=CELLS)
-    assert release(time, v, 1.2) - edge(time, v, 1.2) > 25e-9
-    assert ones(v, 1.2) == 256
+    assert release(time, v, VDD) - edge(time, v, VDD) > 25e-9
+    assert ones(v, VDD) == 256
 
 
 def test_second_edge_during_erase_extends_it(bench):
@@ -99,31 +104,41 @@ def test_second_edge_during_erase_extends_it(bench):
     seq.tamper(first + 15e-9)
     seq.wait(90e-9)
     time, v = bench(seq, seq.time, vectors=CELLS)
-    second = crossing.first_crossing(time, v["tamper"], 0.6, after=first + 10e-9)
-    assert release(time, v, 1.2, after=second) - second > 25e-9
-    assert ones(v, 1.2) == 256
-    assert well_bias(time, v, 1.2) <= 0.4
+    second = crossing.first_crossing(time, v["tamper"], 0.5 * VDD, after=first + 10e-9)
+    assert release(time, v, VDD, after=second) - second > 25e-9
+    assert ones(v, VDD) == 256
+    assert well_bias(time, v, VDD) <= 0.4
 
 
 @pytest.mark.parametrize("after_release", [1e-9, 3e-9])
 def test_second_edge_after_release_keeps_well_bias(bench, after_release):
-    # HOLDOFF falls T_E after the edge: 29.6 ns at tt in the tamper block bench
+    hold_time = HOLD_TIME_TT
+    if CORNER:
+        # T_E moves over the corners: one erase first finds it
+        seq = sequence.Sequence()
+        seq.idle(3)
+        seq.tamper(seq.time)
+        seq.wait(60e-9)
+        time, v = bench(seq, seq.time)
+        hold_time = crossing.first_crossing(time, v["xtop.holdoff"], 0.5 * VDD, rising=False,
+                                            after=edge(time, v, VDD)) - edge(time, v, VDD)
     seq = sequence.Sequence()
     seq.idle(3)
     first = seq.time
     seq.tamper(first)
-    seq.tamper(first + 30.0e-9 + after_release)
+    seq.tamper(first + hold_time + after_release)
     seq.wait(110e-9)
     time, v = bench(seq, seq.time, vectors=CELLS)
-    hold_off = crossing.first_crossing(time, v["xtop.holdoff"], 0.6, rising=False, after=edge(time, v, 1.2))
-    second = crossing.first_crossing(time, v["tamper"], 0.6, after=first + 10e-9)
-    print("second edge {:.2f} ns after HOLDOFF fell".format((second - hold_off) * 1e9))
+    hold_off = crossing.first_crossing(time, v["xtop.holdoff"], 0.5 * VDD, rising=False, after=edge(time, v, VDD))
+    second = crossing.first_crossing(time, v["tamper"], 0.5 * VDD, after=first + 10e-9)
+    print("second edge {:.2f} ns after HOLDOFF fell, well bias {:.1f} mV".format(
+        (second - hold_off) * 1e9, well_bias(time, v, VDD) * 1e3))
     # the case is an edge during release, after HOLDOFF has fallen
     assert 0 < second - hold_off < 5e-9
-    assert well_bias(time, v, 1.2) <= 0.4
+    assert well_bias(time, v, VDD) <= 0.4
     assert np.min(v["xtop.rail"]) >= -0.6
-    assert ones(v, 1.2) == 256
-    assert v["busy"][-1] < 0.6
+    assert ones(v, VDD) == 256
+    assert v["busy"][-1] < 0.5 * VDD
 
 
 def test_key_not_on_q_after_release(bench):
@@ -140,9 +155,9 @@ def test_key_not_on_q_after_release(bench):
     seq.read(5)
     seq.idle(1)
     time, v = bench(seq, seq.time, vectors=PINS)
-    assert pins_byte(v, time, key_seen, 1.2) == 0xA5
-    assert pins_byte(v, time, after_release, 1.2) == 0x00
-    assert pins_byte(v, time, seq.reads[-1][0], 1.2) == 0xFF
+    assert pins_byte(v, time, key_seen, VDD) == 0xA5
+    assert pins_byte(v, time, after_release, VDD) == 0x00
+    assert pins_byte(v, time, seq.reads[-1][0], VDD) == 0xFF
 
 
 def test_release_bump_code15_high_supply(bench):
@@ -150,8 +165,10 @@ def test_release_bump_code15_high_supply(bench):
     seq.idle(3)
     seq.tamper(seq.time)
     seq.wait(70e-9)
-    time, v = bench(seq, seq.time, pattern="ones", vdd=1.32, code=15)
-    hold_off = crossing.first_crossing(time, v["xtop.holdoff"], 0.66, rising=False, after=edge(time, v, 1.32))
+    supply = VDD if CORNER else 1.32
+    time, v = bench(seq, seq.time, pattern="ones", vdd=supply, code=15)
+    hold_off = crossing.first_crossing(time, v["xtop.holdoff"], 0.5 * supply, rising=False,
+                                       after=edge(time, v, supply))
     bump = float(np.max(v["xtop.rail"][time > hold_off]))
     print("release bump {:.1f} mV".format(bump * 1e3))
     assert bump <= 0.05
