@@ -3,7 +3,7 @@ gopzero second review of the plan: cases
 ===========================================
 
 The cases below were found by reading the plan against the specification,
-after the first review (docs/review.md). Each was then run on the shortest
+after the first review (doc/review.md). Each was then run on the shortest
 bench that shows it. The table keeps the cases that held, with the fix and
 the run or test that covers each.
 

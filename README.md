@@ -44,12 +44,12 @@ The macro's pins are listed in the table below.
 ## 3. Results
 
 The figures below are from the schematic (no layout is drawn yet) at tt,
-27 C, from the runs named in docs/design-notes.md, sections 1 and 4, all made
+27 C, from the runs named in doc/design-notes.md, sections 1 and 4, all made
 on 2026-12-24. No figure comes from an extracted layout or from the model,
 which is not built yet. At the other corners the macro
 reads back 1024 bits at ff_hot and fs_cold but fails at ss_cold and sf_cold,
 and the erase fails cold; signoff/pending lists every row not met with its
-figure, and docs/design-notes.md gives the corner figures.
+figure, and doc/design-notes.md gives the corner figures.
 
 | Row (the specification's limit) | Figure at tt | Run | Met at tt |
 |---|---|---|---|
@@ -66,7 +66,7 @@ figure, and docs/design-notes.md gives the corner figures.
 | erase_energy (25 pJ) | 17.2 pJ, checkerboard at the trimmed code, 400 ns | erase bench, 1.2 V | yes |
 | model_agreement, trim_code, logic and flow rows | not built yet | | no |
 
-![Erase of the checkerboard at code 15](docs/erase_tt.png)
+![Erase of the checkerboard at code 15](doc/erase_tt.png)
 
 The plot shows one erase from the erase bench at tt, 1.2 V, 27 C (schematic,
 2026-12-24, made by study/plot_erase.py from the run's waveforms). The first
@@ -103,4 +103,4 @@ The project is organised in the folders below.
 | study/ | the single-cell window study |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | pytest tests of the measurements and mode changes of the whole macro |
-| docs/ | design notes and the review table; doc/ holds the second review's cases |
+| doc/ | design notes, the review tables (review.md, design_review.rst) and plots |
