@@ -129,6 +129,21 @@ def corner(name):
     raise SimulationError("no corner {} in the limits".format(name))
 
 
+def kit_header(process, vdd, temp, res="res_typ", cap="cap_typ", dio="dio_tt"):
+    """Model, option, temperature and supply lines of a run outside signoff."""
+    models = os.path.join(KIT, "libs.tech/ngspice/models")
+    return "\n".join([
+        "* {} {:g} V {:g} C".format(process, vdd, temp),
+        ".lib {}/cornerMOSlv.lib mos_{}".format(models, process),
+        ".lib {}/cornerCAP.lib {}".format(models, cap),
+        ".lib {}/cornerRES.lib {}".format(models, res),
+        ".lib {}/cornerDIO.lib {}".format(models, dio),
+        ".option method=gear reltol=1e-3 rshunt=1e12",
+        ".temp {:g}".format(temp),
+        ".param vdd={:g}".format(vdd),
+    ])
+
+
 def standalone(work, process="tt", vdd=1.2, temp=27.0, corner_name=None):
     """Sets up a run folder outside signoff (project tests): kit models, cells.
 
@@ -139,19 +154,8 @@ def standalone(work, process="tt", vdd=1.2, temp=27.0, corner_name=None):
     if corner_name:
         process, vdd, temp, res, cap, dio = corner(corner_name)
     os.makedirs(work, exist_ok=True)
-    models = os.path.join(KIT, "libs.tech/ngspice/models")
-    head = [
-        "* {} {:g} V {:g} C".format(process, vdd, temp),
-        ".lib {}/cornerMOSlv.lib mos_{}".format(models, process),
-        ".lib {}/cornerCAP.lib {}".format(models, cap),
-        ".lib {}/cornerRES.lib {}".format(models, res),
-        ".lib {}/cornerDIO.lib {}".format(models, dio),
-        ".option method=gear reltol=1e-3 rshunt=1e12",
-        ".temp {:g}".format(temp),
-        ".param vdd={:g}".format(vdd),
-    ]
     with open(os.path.join(work, "header.spice"), "w") as handle:
-        handle.write("\n".join(head) + "\n")
+        handle.write(kit_header(process, vdd, temp, res, cap, dio) + "\n")
     cells = []
     spice = os.path.join(ROOT, "build", "spice")
     for name in sorted(os.listdir(spice)):

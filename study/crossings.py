@@ -36,20 +36,9 @@ CROSSINGS = {
 BENCHES = ["snm", "kickleak", "vkloop", "vkstart", "leak"]
 POSTS = {"snm": "benches/snm_post.py"}
 
-KIT_MODELS = os.path.join(spicerun.KIT, "libs.tech/ngspice/models")
-
-
 def header(process, vdd, temp, res, cap):
     dio = {"ss": "dio_ss", "ff": "dio_ff"}.get(process, "dio_tt")
-    return "\n".join([
-        ".lib {}/cornerMOSlv.lib mos_{}".format(KIT_MODELS, process),
-        ".lib {}/cornerCAP.lib {}".format(KIT_MODELS, cap),
-        ".lib {}/cornerRES.lib {}".format(KIT_MODELS, res),
-        ".lib {}/cornerDIO.lib {}".format(KIT_MODELS, dio),
-        ".option method=gear reltol=1e-3 rshunt=1e12",
-        ".temp {:g}".format(temp),
-        ".param vdd={:g}".format(vdd),
-    ])
+    return spicerun.kit_header(process, vdd, temp, res, cap, dio)
 
 
 def cells():
