@@ -9,7 +9,8 @@ Each seed is one ngspice run on the kit's mos_<process>_mismatch section with
 sources: this is a study of the cell, not a bench. Run from the project root
 after `make netlist`:
 
-    python3 study/cell_mismatch.py --sizes pll=0.5 [--seeds 40] [--bias 0.25]
+    python3 study/cell_mismatch.py [--cell study/candidates/bitcell_first.spice]
+        [--sizes pll=0.5] [--stack nr=2] [--seeds 40] [--bias 0.25]
 """
 
 import argparse
@@ -26,7 +27,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.dirname(__file__))
 from meas import snm  # noqa: E402
-from cell_window import FBB, sized_copy  # noqa: E402
+from cell_window import FBB  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech/ngspice/models/cornerMOSlv.lib")
@@ -200,7 +201,22 @@ def leakage(cell, stored, bias, biased, root):
     return sum(currents), currents[1] + currents[2]
 
 
-# ---- candidate topologies: stacks and the standby-bias port ---------------------
+# ---- candidate sizes and topologies ---------------------------------------------
+def sized(base, sizes, folder):
+    """A copy of the base netlist with device widths and lengths replaced."""
+    text = open(base).read()
+    for key, value in sizes.items():
+        device, dim = key[:-1], key[-1]
+        pattern = r"^(X{}\b[^\n]*?\b{}=)(\S+?)u".format(device.upper(), dim)
+        text, count = re.subn(pattern, r"\g<1>{}u".format(value), text, flags=re.I | re.M)
+        if count != 1:
+            raise StudyError("size {} not found in {}".format(key, base))
+    path = os.path.join(folder, "bitcell.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
 def stacked_copy(cell, stacks):
     """Splits each named device into a series stack of equal devices."""
     lines = []
@@ -226,7 +242,7 @@ def stacked_copy(cell, stacks):
 
 def biased_copy(cell):
     text = open(cell).read()
-    text, count = re.subn(r"^(\.subckt bitcell) ", r"\1 NLS ", text, count=1, flags=re.M | re.I)
+    text, count = re.subn(r"^(\.subckt bitcell .*)$", r"\1 NLS", text, count=1, flags=re.M | re.I)
     lines = []
     for line in text.splitlines():
         fields = line.split()
@@ -244,6 +260,13 @@ def biased_copy(cell):
 
 
 # ---- statistics and report -----------------------------------------------------
+def low_three_sigma(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise StudyError("three sigma needs at least two finite samples")
+    return float(values.mean() - 3 * values.std(ddof=1))
+
+
 def summarise(results, seeds):
     table = {}
     for process in PROCESSES:
@@ -257,9 +280,14 @@ def summarise(results, seeds):
     return table
 
 
+def name(args):
+    base = os.path.basename(args.cell) if args.cell else "committed"
+    return base + (" " + args.sizes if args.sizes else "")
+
+
 def report(table, leaks, args):
     print("candidate: {} {}  seeds: {}  bias: {} V".format(
-        args.sizes or args.cell or "committed cell", args.stack, args.seeds, args.bias))
+        name(args), args.stack, args.seeds, args.bias))
     print()
     print("Flip kick (mV), well at VDD - {:.2f} V: nominal / worst seed / sigma.".format(FBB))
     print()
@@ -282,7 +310,7 @@ def report(table, leaks, args):
         for temp in HOLD_TEMPS:
             nominal, values = table[process]["hold{}".format(temp)]
             cells.append("{:.0f} / {:.0f} / {:.0f}".format(
-                nominal * 1e3, (values.mean() - 3 * values.std(ddof=1)) * 1e3, values.min() * 1e3))
+                nominal * 1e3, low_three_sigma(values) * 1e3, values.min() * 1e3))
         print("| {} | {} |".format(process, " | ".join(cells)))
     print()
     reads = ", ".join("{} {:.0f}".format(p, table[p]["read125"][0] * 1e3) for p in ("ff", "fs", "tt"))
@@ -292,10 +320,10 @@ def report(table, leaks, args):
                                             leaks[1][0] * 1e9, leaks[1][1] * 1e9))
     print()
     ss = table["ss"]
-    hold = min((v.mean() - 3 * v.std(ddof=1)) for p in PROCESSES
+    hold = min(low_three_sigma(v) for p in PROCESSES
                for k, (n, v) in table[p].items() if k.startswith("hold"))
     print("summary | {} | {:.0f} | {:.0f} | {:.0f} | {:.0f} | {:.0f} | {:.2f} | {:.2f} | {:.2f} | {:.2f} |".format(
-        " ".join(filter(None, [args.sizes or args.cell or "committed", args.stack])),
+        " ".join(filter(None, [name(args), args.stack])),
         ss["m40c132"][0] * 1e3, ss["m40c132"][1].max() * 1e3, ss["27c108"][0] * 1e3,
         hold * 1e3, table["ff"]["read125"][0] * 1e3, leaks[0][0] * 1e9, leaks[1][0] * 1e9,
         (leaks[0][0] - leaks[0][1]) * 1e9, (leaks[1][0] - leaks[1][1]) * 1e9))
@@ -305,7 +333,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sizes", default="", help="e.g. pll=0.5,nrw=0.6 (device + w or l)")
     parser.add_argument("--stack", default="", help="e.g. nr=2: the device as a series stack")
-    parser.add_argument("--cell", default="", help="a candidate netlist in place of --sizes")
+    parser.add_argument("--cell", default="", help="base netlist (default: the committed cell)")
     parser.add_argument("--seeds", type=int, default=40)
     parser.add_argument("--bias", type=float, default=0.0,
                         help="standby source bias of NL and RAIL for hold SNM and leakage (V)")
@@ -316,12 +344,8 @@ def main():
         raise SystemExit("at least 20 seeds")
 
     root = tempfile.mkdtemp(prefix="cellmm_")
-    if args.cell:
-        cell = os.path.join(root, "bitcell.spice")
-        shutil.copy(args.cell, cell)
-    else:
-        sizes = dict(item.split("=") for item in args.sizes.split(",") if item)
-        cell = sized_copy(sizes, root)
+    sizes = dict(item.split("=") for item in args.sizes.split(",") if item)
+    cell = sized(args.cell or "build/spice/bitcell.spice", sizes, root)
     if args.stack:
         stacked_copy(cell, {k: int(v) for k, v in (i.split("=") for i in args.stack.split(","))})
     biased = args.bias != 0.0
