@@ -6,9 +6,12 @@
 + TAMPER TRIM0 TRIM1 TRIM2 TRIM3 BUSY
 
 * ---- control and tamper path --------------------------------------------------
-xctrl CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 ERASE
-+ RA0 RA1 RA2 RA3 SEL0 SEL1 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7
-+ PRE_N WLEN SAE WE VDD VSS ctrl
+xctrl CLK CEN WEN A0 ERASE RBL RWL GCK EB SEL0 SEL1 PRE_N WLEN SAE WE VDD VSS ctrl
+xregs A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 GCK EB
++ RA0 RA1 RA2 RA3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VDD VSS regs
+
+* sense timing from a replica column beside the array
+xrep WLEN PRE_N RBL RWL VDD VSS replica
 
 * far ends of the wordlines and of column 15 feed the kick interlock
 xtamper TAMPER TRIM0 TRIM1 TRIM2 TRIM3
@@ -48,14 +51,14 @@ xpre14 BL14 BLB14 PRE_N BLCLR VDD VSS precharge
 xpre15 BL15 BLB15 PRE_N BLCLR VDD VSS precharge
 
 * ---- data path, bit b on columns 2b and 2b+1 ------------------------------------
-xmux0 BL0 BLB0 BL1 BLB1 SEL0 SEL1 DL0 DLB0 VDD VSS colmux
-xmux1 BL2 BLB2 BL3 BLB3 SEL0 SEL1 DL1 DLB1 VDD VSS colmux
-xmux2 BL4 BLB4 BL5 BLB5 SEL0 SEL1 DL2 DLB2 VDD VSS colmux
-xmux3 BL6 BLB6 BL7 BLB7 SEL0 SEL1 DL3 DLB3 VDD VSS colmux
-xmux4 BL8 BLB8 BL9 BLB9 SEL0 SEL1 DL4 DLB4 VDD VSS colmux
-xmux5 BL10 BLB10 BL11 BLB11 SEL0 SEL1 DL5 DLB5 VDD VSS colmux
-xmux6 BL12 BLB12 BL13 BLB13 SEL0 SEL1 DL6 DLB6 VDD VSS colmux
-xmux7 BL14 BLB14 BL15 BLB15 SEL0 SEL1 DL7 DLB7 VDD VSS colmux
+xmux0 BL0 BLB0 BL1 BLB1 SEL0 SEL1 DL0 DLB0 PRE_N VDD VSS colmux
+xmux1 BL2 BLB2 BL3 BLB3 SEL0 SEL1 DL1 DLB1 PRE_N VDD VSS colmux
+xmux2 BL4 BLB4 BL5 BLB5 SEL0 SEL1 DL2 DLB2 PRE_N VDD VSS colmux
+xmux3 BL6 BLB6 BL7 BLB7 SEL0 SEL1 DL3 DLB3 PRE_N VDD VSS colmux
+xmux4 BL8 BLB8 BL9 BLB9 SEL0 SEL1 DL4 DLB4 PRE_N VDD VSS colmux
+xmux5 BL10 BLB10 BL11 BLB11 SEL0 SEL1 DL5 DLB5 PRE_N VDD VSS colmux
+xmux6 BL12 BLB12 BL13 BLB13 SEL0 SEL1 DL6 DLB6 PRE_N VDD VSS colmux
+xmux7 BL14 BLB14 BL15 BLB15 SEL0 SEL1 DL7 DLB7 PRE_N VDD VSS colmux
 
 xwd0 DR0 WE DL0 DLB0 VDD VSS wdrv
 xwd1 DR1 WE DL1 DLB1 VDD VSS wdrv

@@ -13,7 +13,8 @@ T {First typed out from a device table; edited as a schematic since.} -400 -470 
 T {Transmission gates: the NMOS half carries the write's 0 to the cell;} -400 -440 0 0 0.2 0.2 {}
 T {the PMOS half passes the read signal near VDD and lets the bitline} -400 -420 0 0 0.2 0.2 {}
 T {precharge take DL/DLB to the full rail (an NMOS alone stops at VDD - Vtn).} -400 -400 0 0 0.2 0.2 {}
-T {DL/DLB are precharged only through the selected column: SEL stays on in precharge.} -400 -380 0 0 0.2 0.2 {}
+T {DL/DLB have their own precharge on PRE_N: SEL is off between cycles, and a DL left split} -400 -380 0 0 0.2 0.2 {}
+T {by the last read would share its charge into the next column's bitlines.} -400 -360 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=BL0}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=BLB0}
 C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=BL1}
@@ -22,8 +23,9 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=SEL0}
 C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=SEL1}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=DL}
 C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=DLB}
-C {devices/iopin.sym} -400 -60 0 0 {name=p9 lab=VDD}
-C {devices/iopin.sym} -400 -30 0 0 {name=p10 lab=VSS}
+C {devices/ipin.sym} -400 -60 0 0 {name=p9 lab=PRE_N}
+C {devices/iopin.sym} -400 -30 0 0 {name=p10 lab=VDD}
+C {devices/iopin.sym} -400 0 0 0 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPI0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=SEL0N}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=SEL0}
@@ -100,3 +102,22 @@ C {devices/lab_pin.sym} 1820 490 0 1 {name=l47 lab=BLB1}
 C {devices/lab_pin.sym} 1820 520 0 1 {name=l48 lab=VDD}
 T {MPBLB1: 0.8/0.13, read path near VDD, full-rail precharge of
 DLB} 1740 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPDL l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 810 0 1 {name=l49 lab=DL}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l50 lab=PRE_N}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l52 lab=VDD}
+T {MPDL: 0.4/0.13, DL from 0 V to VDD - 10 mV within the bitline's
+precharge (DL is the smaller load)} -60 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=MPDLB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 810 0 1 {name=l53 lab=DLB}
+C {devices/lab_pin.sym} 580 780 0 0 {name=l54 lab=PRE_N}
+C {devices/lab_pin.sym} 620 750 0 1 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 620 780 0 1 {name=l56 lab=VDD}
+T {MPDLB: 0.4/0.13, as MPDL} 540 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=MPDE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 810 0 1 {name=l57 lab=DL}
+C {devices/lab_pin.sym} 1180 780 0 0 {name=l58 lab=PRE_N}
+C {devices/lab_pin.sym} 1220 750 0 1 {name=l59 lab=DLB}
+C {devices/lab_pin.sym} 1220 780 0 1 {name=l60 lab=VDD}
+T {MPDE: 0.3/0.13, equaliser: no split left on DL/DLB} 1140 840 0 0 0.2 0.2 {}
