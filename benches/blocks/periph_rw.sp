@@ -62,7 +62,7 @@ CWL3 WL3 0 17f
 * ---- periphery
 XPC0 BL0 BLB0 PRE_N BLCLR VDD VSS precharge
 XPC1 BL1 BLB1 PRE_N BLCLR VDD VSS precharge
-XMUX BL0 BLB0 BL1 BLB1 SEL0 SEL1 DL DLB VDD VSS colmux
+XMUX BL0 BLB0 BL1 BLB1 SEL0 SEL1 DL DLB PRE_N VDD VSS colmux
 XWD D WE DL DLB VDD VSS wdrv
 XSA DL DLB SAE ERASE Q VDD VSS sa
 XWLD VDD VDD WLEN WL3 VDD VSS wldrv
