@@ -29,7 +29,9 @@ SETTLE = 2.5e-9
 UNUSED_MODELS = ("cornerMOShv.lib", "cornerHBT.lib", "sg13g2_bondpad.lib")
 ERASE_DELAY = 0.3e-9
 ERASE_HOLD = 2.5e-9
-VECTORS = ["clk", "erase", "wl15", "q7", "sae", "xcol.dl7", "xcol.dlb7", "rbl", "rail"]
+VECTORS = ["clk", "erase", "pre_n", "wl15", "q7", "sae", "xcol.dl7", "xcol.dlb7", "rbl", "rail",
+           "xcol.bl14", "xcol.blb14", "xcol.bl15", "xcol.blb15"]
+PRECHARGED = ("xcol.dl7", "xcol.dlb7", "rbl", "xcol.bl14", "xcol.blb14", "xcol.bl15", "xcol.blb15")
 
 
 def pwl(events, initial):
@@ -102,8 +104,8 @@ def deck(seq, stop, name):
     # control, replica and critical column
     # The row and data registers are not simulated: the column carries their
     # clock and clear loads, and the write data of bit 7 is held low.
-    lines.append("xctrl clk cen wen a0 erase rbl rwl gck eb sel0 sel1 pre_n wlen sae we vdd 0 ctrl")
-    lines.append("xrep wlen pre_n rbl rwl vdd 0 replica")
+    lines.append("xctrl clk cen wen a0 erase rbl gck eb sel0 sel1 pre_n wlen sae we vdd 0 ctrl")
+    lines.append("xrep wlen pre_n rbl vdd 0 replica")
     lines.append("xcol wlen pre_n sel0 sel1 we 0 sae erase gck eb q7 wl15 rail nwe vdd 0 column")
     lines.append("cq7 q7 0 10f")
 
@@ -131,14 +133,19 @@ def simulate(seq, stop, name):
 
 
 def access(seq, time, v, supply):
-    """Worst WL15 50% to Q7 50% over the two reads, and the split at SAE 50%."""
+    """Worst WL15 50% to Q7 50% over the two reads, and the split at SAE 50%.
+
+    Every bitline of the read must be within 5% of VDD as the precharge
+    window ends (PRE_N rising).
+    """
     half = 0.5 * supply
     worst, split = 0.0, None
     for k, rising in ((0, False), (1, True)):
         edge = seq.edges[k]
-        for line in ("xcol.dl7", "xcol.dlb7", "rbl"):
-            if float(np.interp(edge, time, v[line])) < 0.95 * supply:
-                raise crossing.WaveformError("{} not precharged at the clock edge of read {}".format(line, k + 1))
+        window_end = crossing.first_crossing(time, v["pre_n"], half, rising=True, after=edge)
+        for line in PRECHARGED:
+            if float(np.interp(window_end, time, v[line])) < 0.95 * supply:
+                raise crossing.WaveformError("{} not precharged at the end of the window of read {}".format(line, k + 1))
         wordline = crossing.first_crossing(time, v["wl15"], half, rising=True, after=edge)
         output = crossing.first_crossing(time, v["q7"], half, rising=rising, after=wordline)
         if output > edge + seq.period:
@@ -165,6 +172,17 @@ def erase_check(time, v, erase_at, supply):
     return sae, q
 
 
+def clock_to_output(seq, time, v, supply):
+    """Worst CLK 50% to Q7 50% over the two reads."""
+    half = 0.5 * supply
+    worst = 0.0
+    for k, rising in ((0, False), (1, True)):
+        clock = crossing.first_crossing(time, v["clk"], half, rising=True, after=seq.edges[k] - 0.2e-9)
+        output = crossing.first_crossing(time, v["q7"], half, rising=rising, after=clock)
+        worst = max(worst, output - clock)
+    return worst
+
+
 def bounce(time, v, seq):
     """Largest |RAIL| over the two reads."""
     window = (time > seq.edges[0]) & (time < min(seq.edges[2], time[-1]))
@@ -182,6 +200,7 @@ def main():
     print("access_ns = {:.4f}".format(worst * 1e9))
     print("split_mv = {:.1f}".format(split * 1e3))
     print("rail_bounce_mv = {:.2f}".format(bounce(time, v, seq) * 1e3))
+    print("clk_to_q_ns = {:.4f}".format(clock_to_output(seq, time, v, supply) * 1e9))
     if not seeded:
         sae, q = erase_check(time, v, erase_at, supply)
         print("erase_sae_mv = {:.1f}".format(sae * 1e3))

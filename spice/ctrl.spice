@@ -1,7 +1,7 @@
 * ============================================================
 * ctrl.spice           access cycle, registers and replica column
 * ============================================================
-.subckt ctrl CLK CEN WEN A0 ERASE RBL RWL GCK EB SEL0 SEL1 PRE_N WLEN SAE WE VDD VSS
+.subckt ctrl CLK CEN WEN A0 ERASE RBL GCK EB SEL0 SEL1 PRE_N WLEN SAE WE VDD VSS
 
 * ---- erase: clears every register, forces the strobes
 xe1 ERASE en VDD VSS inv2l
@@ -30,24 +30,25 @@ xy1 cyqn cyc VDD VSS inv4
 xy3 x3 wr sd endn VDD VSS lg_aoi21
 xy4 endn en clrc VDD VSS nand2
 
-* ---- wordline start two gates after cyc; write chain of four stages from it
-* The two gates and the enable buffer keep WLEN behind the row address,
-* which leaves its flops on the same edge.
-xd1a cyc c1 VDD VSS inv
-xd1b c1 x1 VDD VSS inv
+* ---- precharge window, then the wordline
+* Between accesses the precharge is off and the bitlines float; each access
+* first precharges them from cyc to x1, one stage, then starts WLEN at x1.
+xd1 cyc cyc x1 VDD VSS lg_dly
+xd1n x1 x1n VDD VSS inv
 xd2 x1 cyc x1a VDD VSS lg_dly
 xd3 x1a cyc x1b VDD VSS lg_dly
 xd4 x1b cyc x2 VDD VSS lg_dly
 xd5 x2 cyc x3 VDD VSS lg_dly
 
-* ---- precharge off at once with cyc or ERASE, back on once the replica wordline is low
-* RWL falls through the same buffer and driver as the wordlines, so the
-* precharge never fights a wordline still on.
-xg2 RWL cyc ERASE pb VDD VSS nor3
-xo1 pb PRE_N VDD VSS inv4
+* ---- precharge on from cyc to x1 only, never in ERASE
+xg2 cyc x1n en pw VDD VSS nand3
+xg2b pw pwn VDD VSS inv
+xo1 pwn PRE_N VDD VSS inv4
 
-* ---- strobes: WLEN and WE from x1, column select from cyc
-xg3 x1 en wlx VDD VSS nand2
+* ---- strobes: WLEN from x1 to the access end, WE from x1, column select from cyc
+* WLEN falls with endn, ahead of the flop's clear, so the next precharge
+* window finds every wordline off.
+xg3 x1 en endn wlx VDD VSS nand3
 xo2 wlx WLEN VDD VSS inv4
 xg4 x1 wr en wex VDD VSS nand3
 xo3 wex WE VDD VSS inv4
@@ -56,10 +57,10 @@ xo5 s0x SEL0 VDD VSS inv4
 xg7 cyc aq0 en s1x VDD VSS nand3
 xo6 s1x SEL1 VDD VSS inv4
 
-* ---- sense enable from the replica bitline
+* ---- sense enable from the replica bitline, armed at x1 once RBL is precharged
 * Four replica cells discharge RBL faster than one cell does a bitline, so
 * SAE follows the replica wordline by three gates of sae_drv.
-xg5 cyc wrn en gx VDD VSS nand3
+xg5 x1 wrn en gx VDD VSS nand3
 xg5b gx g VDD VSS inv
 xsd RBL g SAE VDD VSS sae_drv
 
@@ -108,7 +109,7 @@ xdr7 dqn7 DR7 VDD VSS invl
 * ============================================================
 * replica column: SAE timing that tracks the cell current
 * ============================================================
-.subckt replica WLEN PRE_N RBL RWL VDD VSS
+.subckt replica WLEN PRE_N RBL VDD VSS
 
 * ---- replica wordline: the decoder's enable buffer and a row driver
 xbuf WLEN wle VDD VSS dec_buf

@@ -6,12 +6,12 @@
 + TAMPER TRIM0 TRIM1 TRIM2 TRIM3 BUSY
 
 * ---- control and tamper path --------------------------------------------------
-xctrl CLK CEN WEN A0 ERASE RBL RWL GCK EB SEL0 SEL1 PRE_N WLEN SAE WE VDD VSS ctrl
+xctrl CLK CEN WEN A0 ERASE RBL GCK EB SEL0 SEL1 PRE_N WLEN SAE WE VDD VSS ctrl
 xregs A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 GCK EB
 + RA0 RA1 RA2 RA3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 VDD VSS regs
 
 * sense timing from a replica column beside the array
-xrep WLEN PRE_N RBL RWL VDD VSS replica
+xrep WLEN PRE_N RBL VDD VSS replica
 
 * far ends of the wordlines and of column 15 feed the kick interlock
 xtamper TAMPER TRIM0 TRIM1 TRIM2 TRIM3

@@ -21,11 +21,14 @@ def waves(seq, access=(0.5e-9, 0.7e-9), sense_delay=0.2e-9, split=0.3):
     v = {name: np.zeros_like(time) for name in read.VECTORS}
     v["xcol.dl7"][:] = VDD
     v["xcol.dlb7"][:] = VDD
-    v["rbl"][:] = VDD
+    for line in read.PRECHARGED:
+        v[line][:] = VDD
     v["q7"][:] = VDD
     for k, delay in enumerate(access):
         edge = seq.edges[k]
         wordline = edge + 1.5e-9
+        v["pre_n"] += ramp(time, edge + 0.5e-9, 0.1e-9, 0, VDD) - ramp(time, wordline + 2.5e-9, 0.1e-9, 0, VDD)
+        v["clk"] += ramp(time, edge, 0.1e-9, 0, VDD) - ramp(time, edge + 2.5e-9, 0.1e-9, 0, VDD)
         v["wl15"] += ramp(time, wordline - 0.05e-9, 0.1e-9, 0, VDD) - ramp(time, wordline + 2e-9, 0.1e-9, 0, VDD)
         v["sae"] += (ramp(time, wordline + sense_delay - 0.05e-9, 0.1e-9, 0, VDD)
                      - ramp(time, wordline + 1.5e-9, 0.1e-9, 0, VDD))
@@ -58,7 +61,7 @@ def test_access_fails_when_q_does_not_follow():
 def test_access_fails_on_a_bitline_left_low():
     seq, _ = read.build()
     time, v = waves(seq)
-    v["xcol.dlb7"][time < seq.edges[1] + 0.1e-9] = 0.2
+    v["xcol.blb15"][time < seq.edges[1] + 1e-9] = 0.2
     with pytest.raises(crossing.WaveformError):
         read.access(seq, time, v, VDD)
 
@@ -94,3 +97,9 @@ def test_header_refuses_an_unexpected_model_list(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     with pytest.raises(spicerun.SimulationError):
         read.header()
+
+
+def test_clock_to_output_counts_from_the_clock_edge():
+    seq, _ = read.build()
+    time, v = waves(seq, access=(0.5e-9, 0.7e-9))
+    assert read.clock_to_output(seq, time, v, VDD) == pytest.approx(1.5e-9 + 0.7e-9 - 0.05e-9, abs=0.01e-9)

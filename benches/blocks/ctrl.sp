@@ -69,10 +69,10 @@ vclk clk_s 0 pwl(0 0 4.95n 0 5.05n 1.2 7.45n 1.2 7.55n 0 9.95n 0 10.05n 1.2 12.4
 rclk clk_s clk 200
 verase erase_s 0 pwl(0 0 21.55n 0 21.65n 1.2 27.95n 1.2 28.05n 0 36.95n 0 37.05n 1.2 38.95n 1.2 39.05n 0)
 rerase erase_s erase 200
-xdut clk cen wen a0 erase rbl rwl gck eb sel0 sel1 pre_n wlen sae we VDD VSS ctrl
+xdut clk cen wen a0 erase rbl gck eb sel0 sel1 pre_n wlen sae we VDD VSS ctrl
 xregs a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 gck eb ra0 ra1 ra2 ra3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 VDD VSS regs
 * the replica column times SAE and the precharge
-xrep wlen pre_n rbl rwl VDD VSS replica
+xrep wlen pre_n rbl VDD VSS replica
 * ---- loads: gates of the next stages, plus wire
 * PRE_N: 16 precharge cells, 3 PMOS of 1 um each
 xlpre VDD pre_n VDD VDD sg13_lv_pmos w=48u l=0.13u ng=16 m=1
