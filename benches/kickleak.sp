@@ -70,7 +70,7 @@ rp2 bl1 pbl1 {periphery ? 1m : 1g}
 rp3 blb1 pblb1 {periphery ? 1m : 1g}
 xpc0 pbl0 pblb0 ghi vss vdd vss precharge
 xpc1 pbl1 pblb1 ghi vss vdd vss precharge
-xmux pbl0 pblb0 pbl1 pblb1 vss vss dl dlb vdd vss colmux
+xmux pbl0 pblb0 pbl1 pblb1 vss vss dl dlb ghi vdd vss colmux
 xwd vss vss dl dlb vdd vss wdrv
 xsa dl dlb vss ghi q vdd vss sa
 
