@@ -37,14 +37,14 @@ xpre0_12 bl0_12 blb0_12 vdd0 0 vdd0 0 precharge
 xpre0_13 bl0_13 blb0_13 vdd0 0 vdd0 0 precharge
 xpre0_14 bl0_14 blb0_14 vdd0 0 vdd0 0 precharge
 xpre0_15 bl0_15 blb0_15 vdd0 0 vdd0 0 precharge
-xmux0_0 bl0_0 blb0_0 bl0_1 blb0_1 0 0 dl0_0 dlb0_0 vdd0 0 colmux
-xmux0_1 bl0_2 blb0_2 bl0_3 blb0_3 0 0 dl0_1 dlb0_1 vdd0 0 colmux
-xmux0_2 bl0_4 blb0_4 bl0_5 blb0_5 0 0 dl0_2 dlb0_2 vdd0 0 colmux
-xmux0_3 bl0_6 blb0_6 bl0_7 blb0_7 0 0 dl0_3 dlb0_3 vdd0 0 colmux
-xmux0_4 bl0_8 blb0_8 bl0_9 blb0_9 0 0 dl0_4 dlb0_4 vdd0 0 colmux
-xmux0_5 bl0_10 blb0_10 bl0_11 blb0_11 0 0 dl0_5 dlb0_5 vdd0 0 colmux
-xmux0_6 bl0_12 blb0_12 bl0_13 blb0_13 0 0 dl0_6 dlb0_6 vdd0 0 colmux
-xmux0_7 bl0_14 blb0_14 bl0_15 blb0_15 0 0 dl0_7 dlb0_7 vdd0 0 colmux
+xmux0_0 bl0_0 blb0_0 bl0_1 blb0_1 0 0 dl0_0 dlb0_0 vdd0 vdd0 0 colmux
+xmux0_1 bl0_2 blb0_2 bl0_3 blb0_3 0 0 dl0_1 dlb0_1 vdd0 vdd0 0 colmux
+xmux0_2 bl0_4 blb0_4 bl0_5 blb0_5 0 0 dl0_2 dlb0_2 vdd0 vdd0 0 colmux
+xmux0_3 bl0_6 blb0_6 bl0_7 blb0_7 0 0 dl0_3 dlb0_3 vdd0 vdd0 0 colmux
+xmux0_4 bl0_8 blb0_8 bl0_9 blb0_9 0 0 dl0_4 dlb0_4 vdd0 vdd0 0 colmux
+xmux0_5 bl0_10 blb0_10 bl0_11 blb0_11 0 0 dl0_5 dlb0_5 vdd0 vdd0 0 colmux
+xmux0_6 bl0_12 blb0_12 bl0_13 blb0_13 0 0 dl0_6 dlb0_6 vdd0 vdd0 0 colmux
+xmux0_7 bl0_14 blb0_14 bl0_15 blb0_15 0 0 dl0_7 dlb0_7 vdd0 vdd0 0 colmux
 xwd0_0 0 0 dl0_0 dlb0_0 vdd0 0 wdrv
 xwd0_1 0 0 dl0_1 dlb0_1 vdd0 0 wdrv
 xwd0_2 0 0 dl0_2 dlb0_2 vdd0 0 wdrv
@@ -93,14 +93,14 @@ xpre1_12 bl1_12 blb1_12 vdd1 0 vdd1 0 precharge
 xpre1_13 bl1_13 blb1_13 vdd1 0 vdd1 0 precharge
 xpre1_14 bl1_14 blb1_14 vdd1 0 vdd1 0 precharge
 xpre1_15 bl1_15 blb1_15 vdd1 0 vdd1 0 precharge
-xmux1_0 bl1_0 blb1_0 bl1_1 blb1_1 0 0 dl1_0 dlb1_0 vdd1 0 colmux
-xmux1_1 bl1_2 blb1_2 bl1_3 blb1_3 0 0 dl1_1 dlb1_1 vdd1 0 colmux
-xmux1_2 bl1_4 blb1_4 bl1_5 blb1_5 0 0 dl1_2 dlb1_2 vdd1 0 colmux
-xmux1_3 bl1_6 blb1_6 bl1_7 blb1_7 0 0 dl1_3 dlb1_3 vdd1 0 colmux
-xmux1_4 bl1_8 blb1_8 bl1_9 blb1_9 0 0 dl1_4 dlb1_4 vdd1 0 colmux
-xmux1_5 bl1_10 blb1_10 bl1_11 blb1_11 0 0 dl1_5 dlb1_5 vdd1 0 colmux
-xmux1_6 bl1_12 blb1_12 bl1_13 blb1_13 0 0 dl1_6 dlb1_6 vdd1 0 colmux
-xmux1_7 bl1_14 blb1_14 bl1_15 blb1_15 0 0 dl1_7 dlb1_7 vdd1 0 colmux
+xmux1_0 bl1_0 blb1_0 bl1_1 blb1_1 0 0 dl1_0 dlb1_0 vdd1 vdd1 0 colmux
+xmux1_1 bl1_2 blb1_2 bl1_3 blb1_3 0 0 dl1_1 dlb1_1 vdd1 vdd1 0 colmux
+xmux1_2 bl1_4 blb1_4 bl1_5 blb1_5 0 0 dl1_2 dlb1_2 vdd1 vdd1 0 colmux
+xmux1_3 bl1_6 blb1_6 bl1_7 blb1_7 0 0 dl1_3 dlb1_3 vdd1 vdd1 0 colmux
+xmux1_4 bl1_8 blb1_8 bl1_9 blb1_9 0 0 dl1_4 dlb1_4 vdd1 vdd1 0 colmux
+xmux1_5 bl1_10 blb1_10 bl1_11 blb1_11 0 0 dl1_5 dlb1_5 vdd1 vdd1 0 colmux
+xmux1_6 bl1_12 blb1_12 bl1_13 blb1_13 0 0 dl1_6 dlb1_6 vdd1 vdd1 0 colmux
+xmux1_7 bl1_14 blb1_14 bl1_15 blb1_15 0 0 dl1_7 dlb1_7 vdd1 vdd1 0 colmux
 xwd1_0 0 0 dl1_0 dlb1_0 vdd1 0 wdrv
 xwd1_1 0 0 dl1_1 dlb1_1 vdd1 0 wdrv
 xwd1_2 0 0 dl1_2 dlb1_2 vdd1 0 wdrv
