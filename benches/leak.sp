@@ -1,10 +1,11 @@
 * leak.sp   standby current of the array and the erase drivers
 * ==============================================================================
 * Two copies in standby, one holding all 0 and one all 1, each with its own
-* kick block and well driver. The bitlines are left at the precharge level and
-* float: the precharge, column mux and write drivers hang on them switched off,
-* as in standby. CEN high, CLK stopped, TAMPER low; KICK, HOLDOFF, ERASE and
-* the code sit at their standby levels.
+* kick block and well driver. The precharge is off in standby and comes on at
+* the start of an access, so the bitlines float from the precharge level with
+* the precharge, column mux and write drivers on them switched off. CEN high,
+* CLK stopped, TAMPER low; KICK, HOLDOFF, ERASE and the code sit at their
+* standby levels.
 * ==============================================================================
 .include $ROOT/spice/array.spice
 .include $ROOT/spice/kick.spice
