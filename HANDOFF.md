@@ -231,7 +231,9 @@ The margin bench still uses the tt drivers' waveforms and the trimmed code is
 capped at 15 at ss_cold (flip at 27 C of 417-459 mV over the seeds), so its
 margin comes from the lower and tighter cold flip kick (459-502 mV at
 1.08 V, 488-516 mV at 1.32 V, sigma about 8 mV). The erase, macro and
-function rows were not run with the new cell.
+function rows were not run with the new cell: the erase bench runs five ngspice
+processes at once, more than this step was allowed, so erase_time and
+erase_holds_one with PL at 0.15/1.0 are still to be seen.
 
 ## 8. Failures met
 
@@ -282,7 +284,19 @@ The leak bench's floating bitlines need the control to turn the precharge off
 in standby and on at the start of an access; until then run (a), 1,631 nA, is
 the macro's figure.
 
-## 11. Notes for docs/design-notes.md
+## 11. Open
+
+- standby_leakage: 1,423 nA (committed bench) or 807 nA with the bias; the
+  drivers' 378 nA and the bias block decide it (section 6.4).
+- The standby bias needs the cell's NLS port, array.py, gopzero.spice, the
+  kick holder releasing RAIL in standby and a bias block with a reference.
+- The precharge-off-in-standby control change that the committed leak bench
+  assumes is not made.
+- erase, macro and function rows with the new cell are not run.
+- The committed leak bench takes 459 s of CPU, mostly its transient's
+  operating point under .ic.
+
+## 12. Notes for docs/design-notes.md
 
 Section 1 gets the candidate table of section 3 and the chosen cell of
 section 4 in place of the first circuit's sizes; section 3 gets the failures
