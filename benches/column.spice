@@ -5,7 +5,7 @@
 
 * ---- row 15 driver: the decoder's enable buffer and a selected row driver
 xbuf WLEN wle VDD VSS dec_buf
-xdrv VDD VDD wle WL15 VDD VSS wldrv
+xdrv VDD VDD wle WL15 RAIL VDD VSS wldrv
 
 * ---- the 15 other row drivers on the enable buffer, as gate loads
 xlen VSS wle VSS VSS sg13_lv_nmos w=13.5u l=0.13u ng=15 m=1

@@ -113,7 +113,7 @@ xdr7 dqn7 DR7 VDD VSS invl
 
 * ---- replica wordline: the decoder's enable buffer and a row driver
 xbuf WLEN wle VDD VSS dec_buf
-xdrv VDD VDD wle RWL VDD VSS wldrv
+xdrv VDD VDD wle RWL VSS VDD VSS wldrv
 
 * ---- replica cells on RWL
 xa0 RBL RWL VDD VSS rcell
