@@ -4,7 +4,12 @@
 # ==============================================================================
 """Slack of the trimmed kick at each process, from a file of measured terms.
 
-    python3 study/window.py [study/window_terms.toml]
+    python3 study/window.py study/window/NAME.toml
+
+Depth lines are given per process and point in V (depth = [at code 0, step]),
+or as the plate level VK per process and point with the bank's ratio
+(depth = VK x [a, b]); with search = true the ratio with the largest worst
+slack is found on a grid and printed.
 
 For each process the trim point (27 C, 1.08 V) gives the lowest code whose
 depth reaches the nominal flip kick plus the checkerboard's droop; four codes
@@ -72,9 +77,41 @@ def window(process, terms):
     return rows, RAIL_BOUND - deepest
 
 
+def lines_from_level(terms, ratio):
+    """Depth lines of every process and point from VK and the bank's ratio."""
+    a, b = ratio
+    return {process: {point: [level * a, level * b] for point, level in points.items()}
+            for process, points in terms["level"].items()}
+
+
+def worst_slack(terms):
+    worst = float("inf")
+    for process in terms["flip"]:
+        rows, room = window(process, terms)
+        for row in rows:
+            worst = min(worst, float("-inf") if row["rejected"] else row["slack"])
+        worst = min(worst, room - RAIL_GUARD)
+    return worst
+
+
+def best_ratio(terms):
+    """The bank ratio (a, b) with the largest worst slack, on a 5 mV / 0.5 mV grid of VK."""
+    best = (float("-inf"), (0.0, 0.0))
+    for a in range(0, 800, 5):
+        for b in range(5, 80):
+            ratio = (a / 1000.0, b / 1000.0)
+            trial = dict(terms, depth=lines_from_level(terms, ratio))
+            best = max(best, (worst_slack(trial), ratio))
+    return best[1]
+
+
 def main(path):
     with open(path, "rb") as handle:
         terms = tomllib.load(handle)
+    if "level" in terms:
+        ratio = best_ratio(terms) if terms.get("search") else tuple(terms["ratio"])
+        print("bank ratio: depth = VK x ({:.3f} + {:.4f} code)".format(*ratio))
+        terms["depth"] = lines_from_level(terms, ratio)
     print("| process | point | lowest code | trimmed code | depth (mV) | needs (mV) | slack (mV) | code 15 to -0.6 V (mV) |")
     print("|---|---|---|---|---|---|---|---|")
     worst = float("inf")
