@@ -34,18 +34,19 @@ Each edit outside the kick files is one line or two, listed in the table below.
 
 ## 3. VK over temperature and process
 
-The table below gives VK in V at 1.2 V from the kick_vk block benches (`make block B=kick_vk_PROCESS`).
-The tt, ss and fs rows are from the run before the last regulator changes (standby pass 0.5 um,
-switches 6/0.13, sink absent); the ff and sf rows at 1.2 V are from the final sizes.
+The table below gives VK in V at 1.2 V from the kick_vk block benches (`make block B=kick_vk_PROCESS`)
+with the final sizes. The 27 C column is interpolated between the 20 C and 35 C points of the sweep.
 
-| Process | -40 C | 27 C | 125 C | VK slope cold (mV/K) | VK slope hot (mV/K) |
+| Process | -40 C | 27 C | 125 C | VK slope -40..27 C (mV/K) | VK slope 27..125 C (mV/K) |
 |---|---|---|---|---|---|
-| tt | 0.683 | 0.625 | 0.538 | -0.85 | -0.89 |
-| ss | 0.795 | 0.731 | 0.634 | -0.93 | -0.99 |
-| ff | 0.546 | 0.497 | 0.445 | -0.74 | -0.53 |
-| sf | 0.591 | 0.528 | 0.502 | -0.92 | +0.99 above 95 C |
-| fs | 0.764 | 0.713 | 0.644 | -0.76 | -0.71 |
+| tt | 0.683 | 0.627 | 0.581 | -0.84 | -0.47, flat above 95 C |
+| ss | 0.795 | 0.733 | 0.644 | -0.93 | -0.91 |
+| ff | 0.546 | 0.497 | 0.445 | -0.73 | -0.53 |
+| sf | 0.591 | 0.528 | 0.502 | -0.94 | -0.27, rising above 95 C |
+| fs | 0.765 | 0.718 | 0.719 | -0.70 | -0.01, rising above 95 C |
 
+Above about 95 C the regulator no longer holds VK on VREF: VK is 7 to 11 mV under VREF at tt, ss and
+fs at 125 C, and VREF itself turns up at sf and fs as leakage adds to the diode current.
 Supply moves VK by +7 mV at tt from 1.08 to 1.32 V (MP3's channel-length modulation). The
 process spread is the PMOS diodes' threshold: ss/ff is 1.47 at 27 C.
 
@@ -89,8 +90,8 @@ Loop figures from `signoff sim signoff/gopzero.toml vkloop --corner C` are in th
 |---|---|---|---|---|---|
 | tt | 59.7 | 373 Hz | 63.6 | 650 kHz | 59.7 |
 | ss_cold | 72.4 | 197 Hz | none: loop gain 5.6e-7 | none | not measured |
-| ff_hot | | | | | 62.8 |
-| sf_cold | | | | | 62.6 |
+| ff_hot | 81.9 | 2.18 kHz | 62.8 | 519 kHz | 62.8 |
+| sf_cold | 63.3 | 213 Hz | 62.6 | 823 kHz | 62.6 |
 | fs_cold | 51.8 | 359 Hz | 60.9 | 1.13 MHz | 51.8 |
 
 vkstart (`signoff sim ... vkstart --corner C`): at tt VREF settles to 0.627 V but VK is still
@@ -116,11 +117,14 @@ carried leakage and the current rose to 88 nA. Fix: PMOS pair, NMOS mirror of st
 devices. The same sweep with a single short mirror stayed at a few pA (DIBL between the diode and
 its copy); the stacked pair fixed it.
 
-**VREF overshot at power-up and VK cannot come down.** Shown by vkstart at tt. The start-up pulled
-PG for tens of us, VREF rose to 1.18 V and VK followed; the OTA's 1 nA tail slews the 3 pF Miller cap
+**VREF overshoots at power-up and VK cannot come down.** Shown by vkstart at tt (and a 400 us
+waveform of the same deck). While Z is high the start-up pulls PG, MP3 fills CREF and VREF reaches
+1.18 V at 10 us; VK follows to 1.0 V; the OTA's 1 nA tail slews the 3 pF Miller cap
 at 0.3 mV/us and the 3 nA bleed empties 12 pF of bank at 0.25 mV/us, so VK takes milliseconds to
 come back. CS was reduced to 3x3 um and the start-up stack weakened; VK still ends 24 mV high at 3
-ms. Open: a boost during start-up (X held low while Z is high) or a two-sided ready window.
+ms. Worse, READY rises at 56 us with VK at 0.97 V and VREF at 0.76 V, since the detector only
+judges VK from below: an erase then would kick about 50% deep. Open: a clamp on VREF or a softer
+start, a boost while Z is high, and a two-sided ready window.
 
 **READY fed back into BOOST chattered.** Shown by kick_vk_tt, which stalled on tiny timesteps at
 -40 C. READY low turned the boost on, the boosted offset moved VK over the threshold, and the loop
