@@ -16,7 +16,7 @@ xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0
 + bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0 bl0
 + nwe0 rail0 vdd0 0 array
-xkick0 0 0 0 0 0 0 rail0 vdd0 0 kick
+xkick0 0 0 0 0 0 0 rail0 ready0 vdd0 0 kick
 xwell0 0 0 nwe0 vdd0 0 welldrv
 
 vdd1 vdd1 0 {vdd}
@@ -25,7 +25,7 @@ xarr1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1
 + bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1 bl1
 + nwe1 rail1 vdd1 0 array
-xkick1 0 0 0 0 0 0 rail1 vdd1 0 kick
+xkick1 0 0 0 0 0 0 rail1 ready1 vdd1 0 kick
 xwell1 0 0 nwe1 vdd1 0 welldrv
 
 .control

@@ -21,7 +21,7 @@ vdd vdd 0 {{vdd}}
 vkick kick 0 0
 vhold holdoff 0 0
 {trims}
-xkick kick holdoff t0 t1 t2 t3 rail vdd 0 kick
+xkick kick holdoff t0 t1 t2 t3 rail ready vdd 0 kick
 .control
 set num_threads=1
 op

@@ -13,11 +13,11 @@ xctrl CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 ERASE
 * far ends of the wordlines and of column 15 feed the kick interlock
 xtamper TAMPER TRIM0 TRIM1 TRIM2 TRIM3
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BL15 BLB15 ERASE BUSY BLCLR KICK HOLDOFF T0 T1 T2 T3 VDD VSS tamper
++ BL15 BLB15 ERASE BUSY BLCLR KICK HOLDOFF T0 T1 T2 T3 VKRDY VDD VSS tamper
 
 * ---- erase drivers -------------------------------------------------------------
 xwell KICK ERASE NWE VDD VSS welldrv
-xkick KICK HOLDOFF T0 T1 T2 T3 RAIL VDD VSS kick
+xkick KICK HOLDOFF T0 T1 T2 T3 RAIL VKRDY VDD VSS kick
 
 * ---- row decoder and array ----------------------------------------------------
 xdec RA0 RA1 RA2 RA3 WLEN

@@ -7,8 +7,14 @@
 * must follow HOLDOFF by 2.5 ns or more). KICK: selected plates to VSS.
 * KICK falls: all plates back to VK over about 100 ns.
 * Each unit has its own driver, so the code steps are MIM ratios.
-.subckt kick KICK HOLDOFF T0 T1 T2 T3 RAIL VDD VSS
-xvref KICK VK VDD VSS kick_vref
+.subckt kick KICK HOLDOFF T0 T1 T2 T3 RAIL READY VDD VSS
+
+* ---- plate level, its boost and its ready detector
+xboost KICK BOOST BOOSTN VDD VSS kick_boost
+xvref BOOST BOOSTN VK VK VREF NB Z VDD VSS kick_vref
+xready VK VREF NB BOOST Z READY VDD VSS kick_ready
+
+* ---- rail holder and ballast
 xhold HOLDOFF RAIL VDD VSS kick_holder
 * base unit: kicked at every code
 xub KICK HOLDOFF VDD RAIL VK VDD VSS kick_plate

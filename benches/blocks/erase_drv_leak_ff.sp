@@ -13,6 +13,8 @@ erase_drv_leak_ff: standby current of kick and welldrv at ff, 125 C, 1.32 V
 .include ../../build/spice/kick_plate.spice
 .include ../../build/spice/kick_holder.spice
 .include ../../build/spice/kick_vref.spice
+.include ../../build/spice/kick_boost.spice
+.include ../../build/spice/kick_ready.spice
 .include ../../spice/kick.spice
 .include ../../build/spice/welldrv.spice
 
@@ -25,7 +27,7 @@ vt0 t0 0 1.32
 vt1 t1 0 1.32
 vt2 t2 0 1.32
 vt3 t3 0 1.32
-xk kick holdoff t0 t1 t2 t3 rail vdde 0 kick
+xk kick holdoff t0 t1 t2 t3 rail ready vdde 0 kick
 xw kick erase nwe vdde 0 welldrv
 
 .control

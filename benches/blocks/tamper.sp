@@ -37,6 +37,9 @@ tamper block bench: one edge, second edge, 1 ns glitch, re-arm (tt, 1.2 V)
 .include ../../spice/tamper.spice
 .param vdd=1.2
 vdd VDD 0 {vdd}
+* VK ready from the kick block, held high through 200 ohm
+vrdy rdyin 0 {vdd}
+rrdy rdyin vkrdy 200
 vss VSS 0 0
 vddl VDDL 0 {vdd}
 * ---- pins: PWL sources through 200 ohm, 100 ps edges
@@ -80,7 +83,7 @@ xnbls bls blclr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xcblbs blbs VSS cap_cmim w=8.2e-6 l=8.2e-6 m=1
 xpblbs blbs erase VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xnblbs blbs blclr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xdut tamper trim0 trim1 trim2 trim3 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7 wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 bls blbs erase busy blclr kick holdoff t0 t1 t2 t3 VDD VSS tamper
+xdut tamper trim0 trim1 trim2 trim3 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7 wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 bls blbs erase busy blclr kick holdoff t0 t1 t2 t3 vkrdy VDD VSS tamper
 * ---- loads: next stages, on their own supply so that i(vdd) is the block's
 * ERASE: ctrl input, 8 SA clears, welldrv tie PMOS (20 um)
 xlen VSS erase VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1

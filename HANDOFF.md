@@ -148,5 +148,5 @@ gopzero:spec:vk_loop_stability    boosted loop at ss_cold has no gain at its ope
 gopzero:spec:vk_startup           0 at tt (VK 0.651 V against VREF 0.627 V at 3 ms) and ff_hot (VK 11 mV under VREF), ss_cold stopped on a timestep (schematic)
 gopzero:spec:rail_limit           not rerun on the new reference; derived code 15 at ss, -40 C, 1.32 V about -0.566 V (schematic, erase_drv ratio)
 kick.release                      R2-1 release order not built: HOLDOFF still falls before KICK; energy and stress not printed
-kick.ready                        ready detector judges VK from below only; VK overshoot after power-up is not caught
+kick.ready                        ready detector judges VK from below only: READY high at 56 us after power-up with VK 0.97 V against VREF 0.76 V (tt, schematic)
 ```
