@@ -32,6 +32,11 @@ Each edit outside the kick files is one line or two, listed in the table below.
 | benches/blocks/tamper.sp | vkrdy pin driven high through 200 ohm. |
 | benches/blocks/erase_drv*.sp | READY net on the kick instance and includes of kick_boost and kick_ready. |
 
+Commit 32910bd on main was made there by mistake from this branch's work: it carries only main's own
+uncommitted one-line edit of benches/kickleak.sp (the colmux instance gains its precharge pin) under
+the message "Plate reference on a PTAT core ...". It was left in place, since later commits on main
+build on it; its message does not describe its content.
+
 ## 3. VK over temperature and process
 
 The table below gives VK in V at 1.2 V from the kick_vk block benches (`make block B=kick_vk_PROCESS`)
