@@ -35,9 +35,11 @@ xy4 endn en clrc VDD VSS nand2
 * first precharges them from cyc to x1, one stage, then starts WLEN at x1.
 xd1 cyc cyc x1 VDD VSS lg_dly
 xd1n x1 x1n VDD VSS inv
-xd2 x1 cyc x1a VDD VSS lg_dly
-xd3 x1a cyc x1b VDD VSS lg_dly
-xd4 x1b cyc x2 VDD VSS lg_dly
+
+* ---- write pulse: two stages from x1
+* Four stages held the wordline for 2.7 ns at ss_cold and pushed the write
+* cycle past the next clock edge, which the cycle flop then missed.
+xd2 x1 cyc x2 VDD VSS lg_dly
 xd5 x2 cyc x3 VDD VSS lg_dly
 
 * ---- precharge on from cyc to x1 only, never in ERASE
