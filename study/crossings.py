@@ -2,7 +2,7 @@
 # ==============================================================================
 # study/crossings.py   short benches at the crossings of the ranges
 # ==============================================================================
-"""Each block's shortest deck bench once at the crossings of process, supply,
+"""Each block's shortest bench once at the crossings of process, supply,
 temperature and passives that the locked corners leave out.
 
     python3 study/crossings.py [BENCH ...]    (make crossings)
@@ -32,9 +32,11 @@ CROSSINGS = {
     "ss_passives_bcs": ("ss", 1.08, -40, "res_bcs", "cap_bcs"),
 }
 
-# deck benches of signoff/gopzero.toml, shortest first, with their post scripts
-BENCHES = ["snm", "kickleak", "vkloop", "vkstart", "leak"]
+# benches of signoff/gopzero.toml, shortest first: decks with their post
+# scripts, and command benches run with the crossing's header
+BENCHES = ["snm", "kickleak", "read", "leak"]
 POSTS = {"snm": "benches/snm_post.py"}
+COMMANDS = {"read": "benches/read.py"}
 
 def header(process, vdd, temp, res, cap):
     dio = {"ss": "dio_ss", "ff": "dio_ff"}.get(process, "dio_tt")
@@ -61,10 +63,31 @@ def run(job):
     with open(os.path.join(spicerun.KIT, "libs.tech/ngspice/.spiceinit")) as source:
         with open(os.path.join(work, ".spiceinit"), "w") as target:
             target.write(source.read())
-    with open(os.path.join(work, "run.sp"), "w") as handle:
-        handle.write(deck(bench, crossing))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"), timeout=1800)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if bench in COMMANDS:
+        process, vdd, temp, res, cap = CROSSINGS[crossing]
+        # the same libraries as signoff's header, which the bench trims itself
+        models = os.path.join(spicerun.KIT, "libs.tech/ngspice/models")
+        hbt = "hbt_wcs" if res == "res_wcs" else "hbt_bcs"
+        extra = [".lib {}/cornerMOShv.lib mos_{}".format(models, process),
+                 ".lib {}/cornerHBT.lib {}".format(models, hbt),
+                 ".include {}/sg13g2_bondpad.lib".format(models)]
+        with open(os.path.join(work, "header.spice"), "w") as handle:
+            handle.write(header(*CROSSINGS[crossing]) + "\n" + "\n".join(extra) + "\n")
+        with open(os.path.join(work, "cells.spice"), "w") as handle:
+            handle.write(cells() + "\n")
+        env.update(SIGNOFF_DIR=work, SIGNOFF_HEADER=os.path.join(work, "header.spice"),
+                   SIGNOFF_NETLIST=os.path.join(work, "cells.spice"), SIGNOFF_VDD="{:g}".format(vdd),
+                   SIGNOFF_TEMP="{:g}".format(temp), SIGNOFF_PROCESS=process, SIGNOFF_CORNER=crossing)
+        env.pop("SIGNOFF_SEED", None)
+        command = [sys.executable, os.path.join(spicerun.ROOT, COMMANDS[bench])]
+        result = subprocess.run(command, cwd=spicerun.ROOT, capture_output=True, text=True, env=env,
+                                timeout=1800)
+    else:
+        with open(os.path.join(work, "run.sp"), "w") as handle:
+            handle.write(deck(bench, crossing))
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
+                                env=env, timeout=1800)
     output = result.stdout + result.stderr
     if bench in POSTS and result.returncode == 0:
         post = subprocess.run([sys.executable, POSTS[bench]], cwd=spicerun.ROOT, capture_output=True,
@@ -80,7 +103,8 @@ def run(job):
 
 
 def main(benches):
-    present = [b for b in benches if os.path.exists(os.path.join(spicerun.ROOT, "benches", b + ".sp"))]
+    present = [b for b in benches
+               if b in COMMANDS or os.path.exists(os.path.join(spicerun.ROOT, "benches", b + ".sp"))]
     missing = sorted(set(benches) - set(present))
     jobs = [(bench, crossing) for bench in present for crossing in CROSSINGS]
     failures = 0
@@ -94,7 +118,7 @@ def main(benches):
                 print("{} {}: {}".format(bench, crossing, text))
     for bench in missing:
         print("{}: no deck bench".format(bench))
-    return 1 if failures or missing and benches != BENCHES else 0
+    return 1 if failures or missing else 0
 
 
 if __name__ == "__main__":

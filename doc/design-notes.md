@@ -3,7 +3,7 @@
 Figures here come from the schematic unless a line says otherwise. Each names
 the command that made it; all runs were made on 2026-12-24.
 
-## 1. Cell window
+## 1. Cell window of the first circuit
 
 The split-well cell was sized from a single-cell study over the five process
 corners and three temperatures. The flip kick is the rail depth at which a
@@ -78,7 +78,7 @@ Sizes tried before the chosen ones (tt, 27 C, 1.08 V, flip kick / hold SNM
 NR at 0.3 um gave more hold SNM but put the ss flip kick at 0.459 V, beyond
 code 11. NR at 0.5 um was kept.
 
-## 2. Block figures at tt
+## 2. Block figures of the first circuit at tt
 
 Each block was first checked alone at tt with its next stage as load, by
 `make block B=NAME` (benches/blocks/NAME.sp, schematic, 2026-12-24).
@@ -109,7 +109,7 @@ The kick bank is 16 equal 0.6 pF cap_cmim units (base plus 1, 2, 4 and 8)
 and a ballast of five more, 8,400 um2 and 12.7 pF on RAIL in all. The holder
 is a 40/0.13 NMOS in 20 fingers, about 18 ohm.
 
-## 3. Design failures
+## 3. Design failures of the first circuit
 
 **Column periphery leaks into the kicked rail.** Shown by
 `make block B=periph_kickleak` at tt. After BLCLR ends, every BLB follows
@@ -163,8 +163,9 @@ its own bench. Not fixed in this step.
 lowest code that erases the checkerboard at 27 C and 1.08 V is 11, so the
 trimmed code is already 15. The DC flip kick at tt is 0.375 V (code 10), but
 in the array the rail droops from -0.381 V to -0.302 V over the kick at code
-10 (the bitline leak above), and the cells near the threshold do not finish.
-An ss part will be rejected by the trim search. The fix is the bitline leak.
+10, and the cells near the threshold do not finish. This was first put down
+to the bitline leak above; section 9 shows that the flip charge, not the
+leak, sets it.
 
 **A tamper edge right after power-up gave 424 mV of well bias.** Shown by the
 first erase bench runs at tt, whose tamper edge came 0.5 ns after the
@@ -174,7 +175,7 @@ bench now places the edge 20 ns into the run, and the same trim runs give
 288 mV (signoff run of 2026-12-24, erase bench, tt). A part that is tampered
 within a few nanoseconds of power-up is not covered yet.
 
-## 4. Whole-macro results at tt
+## 4. Whole-macro results of the first circuit
 
 The benches below ran the whole macro (every block on transistors) at tt,
 27 C, schematic, on 2026-12-24. The macro figures come from benches/macro.py
@@ -215,7 +216,7 @@ The mode-change tests (tests/test_modes.py: tamper mid-read and mid-write, a
 read-tamper-release-read with no key on Q, the release bump at code 15 and
 1.32 V) all passed at tt in `python3 -m pytest -q -n auto` on 2026-12-24.
 
-## 5. Run times (DR-9)
+## 5. Run times of the first circuit (DR-9)
 
 Measured on this 8-core machine on 2026-12-24, schematic, tt:
 
