@@ -68,11 +68,11 @@ C {devices/lab_pin.sym} 1780 260 0 0 {name=l30 lab=KN}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l31 lab=SM}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l32 lab=VDD}
 T {MS2: 1/0.13} 1740 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CS model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CS model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 490 0 1 {name=l33 lab=SC}
 C {devices/lab_pin.sym} 0 550 0 1 {name=l34 lab=VSS}
-T {CS: 5.0x5.0 um, about 0.18 of the shared charge, VDD - NWE = 0.18 VDD;
-the flipping cells pull NWE down by about another 0.1 V through PL's gate} -60 580 0 0 0.2 0.2 {}
+T {CS: 6.4x6.4 um, about 0.26 of the shared charge, VDD - NWE =
+0.26 VDD} -60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=MC l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l35 lab=NWE}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l36 lab=NWE}

@@ -235,3 +235,322 @@ corners the macro bench alone takes about 260 CPU-minutes, over the plan's
 120 for the whole of CI. The target of DR-9 is not met; on this 8-core
 machine CI fits within its time because the corners, patterns and erase runs
 go side by side.
+
+## 6. The erase window, computed
+
+The window is computed by study/window.py from measured terms, for each
+process at its binding points (-40 C at 1.08 V and at 1.32 V). The trimmed
+code is the lowest code whose depth at 27 C and 1.08 V reaches the nominal
+flip kick plus the checkerboard's droop, plus four. At each cold point its
+depth must cover the flip kick, the worst of 40 seeds, the all-zero droop
+beyond the checkerboard's, one LSB and the specification's 30 mV. Code 15
+must stay 10 mV short of -0.6 V. The terms files in study/window/ name their
+sources: the plate level VK of the PMOS-diode reference (section 8, its block
+benches, schematic), the flip kicks of this step's cell (section 7), and the
+droop of the four-times bank (section 9). The bank's ratio is searched on a
+grid for the largest worst slack.
+
+Command: `python3 study/window.py study/window/vref_pmos_diodes.toml`
+(2026-12-24). With the plate level of the PMOS-diode reference no bank ratio
+opens the window: the best, depth = VK (0.745 + 0.005 code), leaves a worst
+slack of -61.9 mV. The reference tracks the PMOS threshold (ss 1.47 times ff
+at 27 C) far more than the flip kick does (1.32), so a ratio deep enough for
+ff and sf is too deep for ss and fs.
+
+| process | point | trimmed code | depth (mV) | needs (mV) | slack (mV) | code 15 to -0.6 V (mV) |
+|---|---|---|---|---|---|---|
+| ss | -40 C, 1.32 V | 4 | 608.2 | 563.0 | 45.2 | -51.9 |
+| sf | -40 C, 1.32 V | 15 | 484.6 | 538.0 | -53.3 | 115.4 |
+| fs | -40 C, 1.32 V | 4 | 585.2 | 486.8 | 98.4 | -27.3 |
+| ff | -40 C, 1.32 V | 4 | 417.7 | 459.7 | -42.0 | 152.3 |
+
+Command: `python3 study/window.py study/window/vref_process_flat.toml`. A
+plate level with the same temperature slope (0.627 V at 27 C, 0.683 V at
+-40 C) and no process spread opens a window of 4.5 mV, with depth =
+VK (0.335 + 0.035 code), that is about 210 mV plus 22 mV a code at 27 C. This
+is the target for the next reference and bank; neither is built.
+
+| process | point | lowest code | trimmed code | depth (mV) | needs (mV) | slack (mV) | code 15 to -0.6 V (mV) |
+|---|---|---|---|---|---|---|---|
+| ss | -40 C, 1.08 V | 11 | 15 | 587.4 | 566.9 | 20.5 | 12.6 |
+| ss | -40 C, 1.32 V | 11 | 15 | 587.4 | 582.9 | 4.5 | 12.6 |
+| sf | -40 C, 1.32 V | 10 | 14 | 563.5 | 558.9 | 4.6 | 12.6 |
+| fs | -40 C, 1.32 V | 8 | 12 | 515.7 | 506.9 | 8.8 | 12.6 |
+| ff | -40 C, 1.32 V | 7 | 11 | 491.8 | 480.9 | 10.9 | 12.6 |
+
+The levers and their costs, as measured in this step:
+
+| Lever | Gain in the window | Cost |
+|---|---|---|
+| NR as a stack of two 1.0/0.13 (section 7) | worst seed 16 mV above nominal, not 38 mV | more rail capacitance and flip charge; slower erase in the array (section 9) |
+| PR at 0.15/8.0 (section 7) | flip kick 26 mV lower at every corner | hold SNM, spent from the stack's gain |
+| Bank four times larger (section 9) | all-zero droop beyond the checkerboard's 24 mV, not 88 mV | four times the plates' charge: needs the recycling release (R2-1) to keep erase_energy |
+| Reference shape (section 8) | the cold points gain 7-9% of depth | process tracking must stay below the cell's |
+
+The macro keeps the first circuit's reference and bank, so the ss and sf
+parts are not erased cold (signoff/pending).
+
+## 7. The cell with mismatch in the loop
+
+study/cell_mismatch.py runs one cell per process and seed (the kit's
+mos_PROCESS_mismatch section with a fixed seed, 1 to N) with ideal RAIL and
+NWE sources inside the study only. For each seed it gives the flip kick at
+-40 C at 1.08 and 1.32 V and at 27 C, 1.08 V (RAIL swept on the Q = 0 branch,
+NWE at VDD - 0.37 V), the hold butterfly at -40 and 125 C, and the leakage of
+one cell at ff, 125 C, 1.32 V. One candidate at 40 seeds over the four skewed
+processes takes about 110 s of CPU.
+
+The candidates, each from the first circuit's netlist with the options shown
+(`python3 study/cell_mismatch.py --cell study/candidates/bitcell_first.spice
+OPTIONS`, 2026-12-24), are listed in the table below. The flip kick is nominal
+/ worst seed, hold is the lowest mean - 3 sigma over every corner and both
+temperatures (always ff, 125 C), read SNM is nominal at ff, 125 C, 1.2 V, and
+the leakage is one cell at ff, 125 C, 1.32 V with the bitlines at VDD.
+
+| Options | Seeds | Flip ss -40 C 1.32 V (mV) | Flip ss 27 C (mV) | Flip sigma (mV) | Hold (mV) | Read (mV) | Leak at 0 / 1 (nA) |
+|---|---|---|---|---|---|---|---|
+| none (first circuit) | 20 | 503 / 541 | 433 / 471 | 15.3 | 183 | 39 | 8.74 / 5.41 |
+| `--sizes pll=0.5` | 40 | 503 / 541 | 433 / 471 | 14.6 | 202 | 40 | 6.34 / 5.43 |
+| `--sizes pll=0.5,nrw=1.0 --stack nr=2` | 20 | 515 / 527 | 447 / 459 | 4.9 | 250 | 64 | 4.60 / 6.01 |
+| `--sizes pll=0.5,nrw=1.0,nlw=0.9 --stack nr=2,nl=2` | 20 | 515 / 527 | 447 / 461 | 8.5 | 241 | 75 | 5.11 / 4.44 |
+| the same with `prl=6.0` | 20 | 499 / 513 | 433 / 445 | 8.6 | 224 | 60 | 5.18 / 4.43 |
+| the same with `prl=8.0` | 20 | 489 / 503 | 423 / 435 | 8.7 | 212 | 50 | 5.15 / 4.42 |
+| `--sizes pll=0.5,nrw=1.5,nlw=0.9 --stack nr=2,nl=2` | 20 | 493 / 505 | 427 / 437 | 7.4 | 225 | 58 | 6.01 / 4.88 |
+| `--sizes pll=1.0,nrw=1.0,nlw=0.9,prl=8.0 --stack nr=2,nl=2` (chosen) | 40 | 489 / 505 | 423 / 439 | 7.2 | 222 | 50 | 4.90 / 4.44 |
+
+The chosen cell is PGL = PGR 0.15/0.13, PL 0.15/1.0, NL two 0.9/0.13 in
+series, PR 0.15/8.0 and NR two 1.0/0.13 in series (um). PL at 0.15/0.5 alone
+gives the expected 20 mV of hold SNM but moves neither the ss flip kick nor
+its spread, which is NR's threshold mismatch (15 mV sigma on 0.065 um2). The
+stack of NR halves the sigma, which returns 30-50 mV of hold SNM at mean -
+3 sigma, and that SNM is spent on the weaker PR. The flip kick of the chosen
+cell (nominal / worst of 40 seeds / sigma, mV) is given below.
+
+| Process | -40 C, 1.08 V | -40 C, 1.32 V | 27 C, 1.08 V |
+|---|---|---|---|
+| ss | 473 / 489 / 7.4 | 489 / 505 / 7.2 | 423 / 439 / 7.5 |
+| sf | 451 / 467 / 7.4 | 465 / 481 / 7.2 | 401 / 417 / 7.3 |
+| fs | 395 / 411 / 7.4 | 413 / 429 / 7.4 | 343 / 359 / 7.3 |
+| ff | 373 / 389 / 7.5 | 387 / 403 / 7.1 | 321 / 337 / 7.1 |
+
+hold_snm with the chosen cell (`signoff sim -j 2 signoff/gopzero.toml snm
+--corner C`, 40 seeds, mean - 3 sigma, binding at 125 C everywhere) is met at
+every corner: tt 265.6 mV, ss_cold 314.5, ff_hot 221.6, sf_cold 295.9 and
+fs_cold 237.4 mV.
+
+## 8. The plate reference: second attempt, not taken
+
+The first reference (a zero-Vgs leaker into three PMOS diodes) rises by about
+2 mV/K. The second, kept in the project's history at commit 11b0ccb and not
+in the macro, feeds two long PMOS diodes (0.15/10) with half the current of a
+self-biased PTAT core (a 1:2 PMOS pair over a 24 Mohm rhigh resistor), with an
+OTA regulator boosted during the kick, a boost timer cell and a ready
+detector into BUSY. Its block benches (benches/blocks/kick_vk_PROCESS.sp at
+that commit, schematic, 2026-12-24) give VK at 1.2 V in the table below.
+
+| Process | -40 C (V) | 27 C (V) | 125 C (V) |
+|---|---|---|---|
+| tt | 0.683 | 0.627 | 0.581 |
+| ss | 0.795 | 0.733 | 0.644 |
+| ff | 0.546 | 0.497 | 0.445 |
+| sf | 0.591 | 0.528 | 0.502 |
+| fs | 0.765 | 0.718 | 0.719 |
+
+Its temperature slope is right (0.7-0.94 mV/K deeper when colder up to 27 C),
+but above 95 C it turns up at sf and fs, and the process spread of the PMOS
+threshold empties the window (section 6). At tt its code 15 is 444 mV at
+1.2 V against 555 mV for the first reference, so the all-zero erase at tt,
+which the first reference meets, would fail with the present bank. Its loop
+(vkloop at that commit) had 51.8-81.9 degrees of phase margin at four corners
+and no loop gain in the boosted state at ss_cold; its start-up bench gave
+started = 0 at tt (VK still 24 mV above VREF at 3 ms after a power-up
+overshoot of VREF to 1.18 V) and at ff_hot (VK 11 mV under VREF). It was
+therefore not put into the macro, and vk_loop_stability and vk_startup stay
+pending for the macro's regulator. Faults found on the way: a first NMOS-pair
+core that carried leakage hot at ff (fixed with a PMOS pair and a stacked
+NMOS mirror), a ready signal fed back into the boost that chattered (the boost
+now comes from the kick timer alone), and a detector whose first stage could
+not reach a logic low (a second stage was added).
+
+## 9. The rail during the kick
+**Wordlines held at VSS let the kicked rail empty the bitlines.** The first
+circuit's leak (11.8 uA a column pair at tt) came from pass gates of cells at 1
+whose gate sat at VSS while their QB sat on RAIL. Fix: the wordline driver's
+pull-down source is a pin (WLS) tied to RAIL, so unselected wordlines follow
+the kick and the pass gates keep Vgs = 0. Shown by the kickleak bench
+(`signoff sim signoff/gopzero.toml kickleak --corner C`, schematic,
+2026-12-24): the periphery's part of the rail current is -0.8 to +5 nA a
+column pair at all five corners against 400 nA (row kick_rail_leak). The
+planted fault wordline_low_on_vss puts the source back on VSS and gives
+16.8 uA at tt and 36.2 uA at ff_hot.
+
+**The rail's own junctions conduct at 125 C.** The same bench shows that a
+column pair's 32 cells draw 32.5 uA from a rail at -0.58 V at ff_hot (22.8 nA
+at tt, 1.5 nA at ss_cold, and 32.4 uA at ss, 125 C in the crossings run), so
+the array draws about 260 uA at 125 C. The source and drain junctions of NR on
+RAIL are forward-biased by the kick depth, and the diode current depends on
+temperature far more than on process. At about 13 pF this droops the rail by
+20 mV a nanosecond. Cells flip within a few nanoseconds at 125 C, so the erase
+is not lost, but the rail rises during the rest of T_E, and a release that
+lifts the plates before the holder ties RAIL starts from that drooped level.
+Not mended in this step: the kick depth at 125 C sets it.
+
+**The pin drivers' gate node stalled the integrator.** An erase run of the
+whole macro with a 1 ns step limit stopped on 'timestep too small' at
+48.35 ns (gear, trouble with node xdclk.g) and again at 48.69 ns with
+trapezoidal integration (node d0). Each bench pin driver fed its first
+inverter's gate through 100 ohm with nothing but the gate's own capacitance,
+a 0.3 ps pole. Fix: 20 fF on that node (benches/pindrv.inc). The same run
+then finished with the 1 ns limit in 116.7 s wall against 131.5 s with the
+0.1 ns limit and no capacitor (tt, checkerboard, code 15, 85 ns, run by hand
+on 2026-12-24 with a loaded machine).
+
+**The trim lands at code 11 at tt because of the flip charge, not the bitline
+leak.** With the wordlines on RAIL and no periphery leak left, the erase bench
+at tt (`signoff sim signoff/gopzero.toml erase --corner tt`, schematic,
+2026-12-24) still finds code 11 as the lowest that erases the checkerboard at
+27 C and 1.08 V. The rail droop that the last flipping cell sees is 74 mV for
+the checkerboard and 162 mV for all zeros at code 15: 128 and 256 cells at
+7-9 fC each on about 13 pF. The droop, not the DC flip kick (0.375 V, about
+code 10), sets the trim, and the 88 mV between all zeros and the checkerboard
+is the largest term of the window. The fix is a larger bank with a recycling
+release (R2-1).
+
+**A bank four times larger.** One erase run at tt, 27 C, 1.08 V with every
+bank unit and ballast capacitor at 40 x 40 um in place of 20 x 20 um and the
+plate pull-down stacks at 12 um (a scratch copy, `python3` on
+benches/erase.simulate, schematic, 2026-12-24) erased the checkerboard at code
+10 in 7.7 ns with 20.9 mV of droop, and all zeros in 7.7 ns with 44.6 mV, where
+the first bank gave 74 and 162 mV at code 15. The erase slows by about 3 ns
+because the plate drivers see four times the load.
+
+## 10. Read path
+
+The whole-macro read bench of the first circuit read nothing at ss_cold. Its
+waveforms (extra probes on SAE, PRE_N, SEL and the bit and data lines) showed
+that the bitline split was never the problem. Each fixed delay stage took
+about 0.73 ns, so a read cycle lasted 4.6 ns and ran past the next clock
+edge; PRE_N then stayed high to the end of the run, and DL/DLB, which had no
+precharge of their own, kept the last read's split and shared it into the
+next column with the wrong sign.
+
+SAE now fires from a replica bitline: four replica cells (xschem/rcell.sch)
+on a replica wordline driven like a row, twelve dummy cells with their pass
+gates off and a row's pass-gate load, and three gates from the replica
+bitline to SAE (xschem/sae_drv.sch). A read ends four gates after SAE, the
+wordline enable falls at the end of the access, the column mux precharges and
+equalises DL/DLB, and the precharge is on only in a one-stage window at the
+start of each access, so the bitlines float between accesses. The write pulse
+is two delay stages, since four ran past the next edge at ss_cold. ERASE still
+holds SAE low and clears Q.
+
+The read bench (benches/read.py on benches/column.spice) simulates the
+control, the replica and the critical column: row 15 complete, columns 14
+and 15 complete with the other rows holding the opposite data, the column
+mux, write driver and sense amplifier of bit 7, the rail holder and the well
+driver, and gate loads for the rest. Its figures at 1.08 V
+(`signoff sim signoff/gopzero.toml read --corner C`, schematic, 2026-12-24)
+are given below.
+
+| Corner | WL to Q, -40 / 125 C (ns) | Split at SAE (mV) | CLK to Q (ns) | RAIL bounce, 1.32 V, -40 C (mV) |
+|---|---|---|---|---|
+| tt | 0.399 / 0.382 | 310 / 291 | 2.21 / 2.23 | 12.5 |
+| ss_cold | 0.528 / 0.490 | 310 / 286 | 2.93 / 2.90 | 10.8 |
+| sf_cold | 0.416 / 0.390 | 312 / 275 | 2.26 / 2.25 | 12.0 |
+| fs_cold | 0.394 / 0.380 | 318 / 303 | 2.19 / 2.25 | 12.8 |
+| ff_hot | 0.311 / 0.297 | 320 / 295 | 1.70 / 1.77 | 14.5 |
+
+With 20 seeds at ss_cold the worst access was 0.563 ns and the smallest split
+at SAE 244 mV, against 50 mV plus a 3-sigma offset; that run was made before
+the precharge window, which does not touch the wordline-to-Q path. The sense
+amplifier's offset is not measured on its own (signoff/pending). The
+precharge window costs 0.77 ns of CLK to Q at ss_cold. The project rows
+read_access_mismatch (20 seeds, ss_cold and sf_cold) and read_rail_bounce
+(ff, -40 C, 1.32 V) hold these figures; the bounce is pessimistic, since the
+bench has no plate capacitance on RAIL.
+
+## 11. Standby leakage: three attempts
+
+Each attempt was measured by the leak bench at ff_hot (`signoff sim
+signoff/gopzero.toml leak --corner ff_hot`, ff, 125 C, 1.32 V, worse of all-0
+and all-1 data, schematic, 2026-12-24); attempt 3 by study/leak_bias.py on the
+same deck. The results are in the table below.
+
+| Run | Cell | Bitlines | All 0 (nA) | All 1 (nA) |
+|---|---|---|---|---|
+| first circuit | first | held at VDD by sources | 2,613.7 | 1,761.8 |
+| attempt 1: longer PL and the stacks | chosen | held at VDD by sources | 1,631.4 | 1,513.6 |
+| attempt 2: bitlines floating in standby | chosen | floating from VDD | 1,423.3 | 1,284.5 |
+| attempt 3: standby source bias 0.25 V | chosen, NL source on its own port | floating from VDD | 807.2 | 708.7 |
+| attempt 3: standby source bias 0.30 V | the same | the same | 763.2 | 672.8 |
+
+The erase drivers (kick and well drivers with the reference) take about
+378 nA of every figure against a budget of 100 nA, so the row cannot be met by
+the array alone. Attempt 2 saves 208 nA, not the pass gates' 567 nA, because
+the off precharge PMOS and the write drivers then feed the cells through the
+floating bitline, which settles at 0.06 V. Attempt 3 raises NL's source and
+RAIL by a bench source in standby: a cell then leaks 1.08 nA at 0 and 0.79 nA
+at 1, and hold SNM in the biased state is 211 mV at 0.25 V and 205 mV at
+0.30 V (mean - 3 sigma, 40 seeds, ff, 125 C). Its costs are a port change of
+the cell and the array, a bias reference (a diode clamp would over-bias the
+slow cold part), about 3 pC to return the bank's rail to VSS before each kick,
+and a switch on NL's source that carries a row's read current. It is not
+built. With the control of section 10 the macro's bitlines float in standby,
+so attempt 2 is the macro's figure. The row stays pending with 1,423 nA at
+best as built and 763 nA as measured with the bias.
+
+## 12. The margin bench
+
+The first margin bench trimmed each seed to itself (a seed's own offset was
+trimmed out before its margin was taken) and resolved the flip kick to 14 mV.
+The bench now runs the kick block and the well driver on the array's RAIL and
+NWE load (1.22 pF and 0.175 pF, from a 0.5 V ramp of the array with every cell
+at 1, tt) at codes 0 and 15, at the trim point (27 C, 1.08 V) and at the
+row's temperature and supply, and takes the depth as linear in the code. The
+trimmed code comes from the cell with its mismatch switched off (mm_ok=0 on
+every device), as the production trim finds it: the shallowest flipping kick
+at the trim point, the first code at least that deep, plus four, or a
+rejected part past code 11. It is the same in every seed of a corner but for
+the kick devices' own mismatch. The seeded cell is then driven by the row
+point's code-15 waveforms scaled to each depth, bisected to 2 mV. A run costs
+two driver runs (about 7 s each, most of it the reference's operating point)
+and about 19 single-cell runs of 0.45 s. The all-zero array's droop is not in
+the waveforms yet (signoff/pending, margin.waveforms).
+
+## 13. Crossings
+
+`make crossings` (study/crossings.py) runs each block's shortest bench once
+at the crossings of the ranges that the locked corners leave out: slow and
+cold at 1.32 V, fast and hot at 1.08 V, slow and hot, fast and cold, and the
+passives against the transistors (cap and res wcs with ff, bcs with ss). It
+ran on 2026-12-24 on the schematic for snm, kickleak and read; leak was not
+run at the crossings (about 8 CPU-minutes a run). The results are in the table
+below (snm is the nominal butterfly, no seeds; kickleak per column pair at a
+-0.58 V rail; read at the crossing's supply and temperature).
+
+| Crossing | snm hold (mV) | kickleak periphery / cells (nA) | read WL to Q (ns) | read CLK to Q (ns) | RAIL bounce (mV) |
+|---|---|---|---|---|---|
+| ss, 1.32 V, -40 C | 491.4 | -0.8 / 9.4 | 0.285 | 1.68 | 10.9 |
+| ff, 1.08 V, 125 C | 241.6 | 4.4 / 79,822 | 0.303 | 1.77 | 12.3 |
+| ss, 1.08 V, 125 C | 333.5 | -0.4 / 79,786 | 0.490 | 2.89 | 9.7 |
+| ff, 1.32 V, -40 C | 398.1 | -0.6 / 97 | 0.196 | 1.14 | 14.4 |
+| ff, 1.32 V, 125 C, passives wcs | 268.3 | 5.0 / 80,107 | 0.209 | 1.33 | 14.5 |
+| ss, 1.08 V, -40 C, passives bcs | 450.5 | -0.7 / 4.2 | 0.507 | 2.79 | 8.6 |
+
+No block stopped working or missed a row at a crossing. The cells' own
+junction current into the kicked rail at 125 C (about 80 uA a column pair
+with the stacked NR, against 32.5 uA with the first cell) is the largest
+figure, and it depends on temperature, not process (section 9).
+
+## 14. Mode changes
+
+tests/test_modes.py runs the whole macro through tamper mid-read and
+mid-write, a 1 ns glitch, a second edge during an erase, a second edge 1 and
+3 ns after HOLDOFF falls (with the well bias printed), read-tamper-release-read
+with no key on Q, and the release bump at code 15. CI runs them at tt;
+`make modes` runs them at every corner through GOPZERO_CORNER, where the
+second-edge cases first find T_E with one erase. The glitch and key cases
+passed at tt with the wordlines on RAIL (`python3 -m pytest -q -n 2
+tests/test_modes.py -k "glitch or key_not"`, 224 s). The corner sweep was not
+run in this step, and the power-up and back-to-back cases of R2-3 wait for a
+ready detector in the macro (signoff/pending).
