@@ -1,10 +1,10 @@
 # ==============================================================================
-# tests/test_bench_figures.py   macro and margin figures from known inputs
+# tests/test_bench_figures.py   macro figures from known inputs
 # ==============================================================================
 import numpy as np
 import pytest
 
-from benches import macro, margin, sequence
+from benches import macro, sequence
 from meas import crossing
 
 VDD = 1.2
@@ -66,9 +66,3 @@ def test_checker_bytes():
     assert sequence.checker_byte(0, inverse=True) == 0xFF
 
 
-def test_trimmed_code():
-    # 0.384 V needs code 10 (53.0 + 33.5 * 10 = 388 mV); trimmed 14
-    assert margin.trimmed_code(0.384) == 14
-    assert margin.trimmed_code(0.300) == 12
-    assert margin.trimmed_code(0.0) == 4
-    assert margin.trimmed_code(0.55) == 15

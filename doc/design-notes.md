@@ -282,13 +282,16 @@ The levers and their costs, as measured in this step:
 
 | Lever | Gain in the window | Cost |
 |---|---|---|
-| NR as a stack of two 1.0/0.13 (section 7) | worst seed 16 mV above nominal, not 38 mV | more rail capacitance and flip charge; slower erase in the array (section 9) |
+| NR as a stack of two 1.0/0.13 (section 7) | worst seed 16 mV above nominal, not 38 mV | twice the droop a flip and a 10 ns erase in the array at tt (section 7): not taken |
 | PR at 0.15/8.0 (section 7) | flip kick 26 mV lower at every corner | hold SNM, spent from the stack's gain |
 | Bank four times larger (section 9) | all-zero droop beyond the checkerboard's 24 mV, not 88 mV | four times the plates' charge: needs the recycling release (R2-1) to keep erase_energy |
 | Reference shape (section 8) | the cold points gain 7-9% of depth | process tracking must stay below the cell's |
 
-The macro keeps the first circuit's reference and bank, so the ss and sf
-parts are not erased cold (signoff/pending).
+The flip kicks of these tables are those of the stacked cell of section 7,
+which the array could not use; with the first cell the worst seed sits
+38 mV above nominal, not 16 mV, and the window is narrower still. The macro
+keeps the first circuit's cell, reference and bank, so the ss and sf parts are
+not erased cold (signoff/pending).
 
 ## 7. The cell with mismatch in the loop
 
@@ -334,9 +337,29 @@ cell (nominal / worst of 40 seeds / sigma, mV) is given below.
 | ff | 373 / 389 / 7.5 | 387 / 403 / 7.1 | 321 / 337 / 7.1 |
 
 hold_snm with the chosen cell (`signoff sim -j 2 signoff/gopzero.toml snm
---corner C`, 40 seeds, mean - 3 sigma, binding at 125 C everywhere) is met at
+--corner C`, 40 seeds, mean - 3 sigma, binding at 125 C everywhere) was met at
 every corner: tt 265.6 mV, ss_cold 314.5, ff_hot 221.6, sf_cold 295.9 and
 fs_cold 237.4 mV.
+
+**The chosen cell erased too slowly in the array, and the macro keeps the
+first cell.** The erase bench with the chosen cell (`signoff sim
+signoff/gopzero.toml erase --corner tt`, schematic, 2026-12-24) found the
+lowest erasing code at 27 C and 1.08 V at 13 (a rejected part), a droop of
+145.7 mV for the checkerboard and 307.1 mV for all zeros (74.4 and 162.3 mV
+with the first cell), an erase time of 10.25 ns (4.97 ns) and 419.7 mV of
+well bias, past the specification's 400 mV. At fs_cold, with the well
+driver's share capacitor cut to 0.18 of the charge, the checkerboard and all
+zeros were not erased at the trimmed code 14 (the first cell erased the
+checkerboard there), with 299.6 mV of well bias. The causes are in the
+dynamics the single-cell study does not see: Q carries PR's 1.2 um2 gate and
+the NR stack's gates and is pulled up only through the long PL (0.15/1.0), so
+it rises slowly; NR's four times larger gate and its three junctions on RAIL
+draw more charge from the rail at each flip; and PL's longer gate couples the
+falling QB of every flipping cell into NWE. The macro therefore keeps the
+first cell and the first well driver, and hold_snm stays pending at 184 mV.
+The next candidate must be judged by the array's erase (droop a flip, erase
+time, well coupling) as well as by the terms above; the flip charge a cell is
+a window term in its own right.
 
 ## 8. The plate reference: second attempt, not taken
 
@@ -495,9 +518,10 @@ at 1, and hold SNM in the biased state is 211 mV at 0.25 V and 205 mV at
 the cell and the array, a bias reference (a diode clamp would over-bias the
 slow cold part), about 3 pC to return the bank's rail to VSS before each kick,
 and a switch on NL's source that carries a row's read current. It is not
-built. With the control of section 10 the macro's bitlines float in standby,
-so attempt 2 is the macro's figure. The row stays pending with 1,423 nA at
-best as built and 763 nA as measured with the bias.
+built. Attempts 1 to 3 were measured with the stacked cell of section 7,
+which the macro does not use. The macro keeps the first cell with the
+floating bitlines of attempt 2 and the control of section 10; its figure is
+the leak bench's in the whole run of section 15. The row stays pending.
 
 ## 12. The margin bench
 

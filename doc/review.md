@@ -29,3 +29,17 @@ stated.
 | Keep the diode clamp for hot substrate current | welldrv keeps it | the parasitic bipolar is not in the models |
 | Stack, not lengthen, NMOS that hold VDD in standby | kick_plate, welldrv, low-leakage logic cells | done where drawn; the ctrl flip-flops still leak 550 nA at ff, 125 C |
 | rail_limit at fs_cold near the bound | erase bench at fs_cold | run by CI |
+
+## 3. Findings of the second review (revision 2)
+
+The second review's findings are listed below with the run that shows each
+and its state after the corners step (schematic, 2026-12-24).
+
+| ID | Failing case | Severity | Fix in the design | Shown by | State |
+|---|---|---|---|---|---|
+| R2-1 | Releasing with the holder first costs the bank's whole charge, so a bank large enough for the flip charge fails erase_energy | serious | Plates rise with the holder off, then the holder ties RAIL | erase bench (energy_pj, rail_release_max_v); four-times bank run in the design notes, section 9 | Not built. The four-times bank cuts the droop to 21 and 45 mV but waits for this release; open (signoff/pending, kick.bank and kick.release) |
+| R2-2 | The kick window is empty with a reference that tracks the trip point | serious | Window computed from measured terms at every process | study/window.py and the design notes, section 6 | Computed: -61.9 mV with the PMOS-diode reference, +4.5 mV with a process-flat level of the same slope and a four-times bank; open |
+| R2-3 | V_K cannot arm an erase soon after power-up or between erases | serious | Ready detector holds BUSY until V_K is within a quarter LSB | second reference's vkstart bench (design notes, section 8) | The detector was built with the second reference, which was not taken; open (signoff/pending, kick.ready) |
+| R2-4 | CPU budget short by more than 1.6 times | serious | Fewer devices a run, shorter runs | design notes, section 15 | The read bench runs on the critical column; the pin driver's stall is mended; the whole CI's CPU is in section 15; open |
+| margin bench | Each seed trimmed to itself; 14 mV resolution | serious | One trim per corner on nominal devices (mm_ok=0), 2 mV bisection | benches/margin.py, tests/test_margin.py | Done; the array's all-zero droop is not in its waveforms yet |
+| bitline leak | Floating bitlines below VSS leak into RAIL | serious | Wordline pull-downs on RAIL | kickleak bench, row kick_rail_leak, fault wordline_low_on_vss | Met at every corner (-0.8 to 5 nA a column pair against 400 nA) |
