@@ -547,24 +547,27 @@ the waveforms yet (signoff/pending, margin.waveforms).
 at the crossings of the ranges that the locked corners leave out: slow and
 cold at 1.32 V, fast and hot at 1.08 V, slow and hot, fast and cold, and the
 passives against the transistors (cap and res wcs with ff, bcs with ss). It
-ran on 2026-12-24 on the schematic for snm, kickleak and read; leak was not
+ran on 2026-12-24 on the schematic of the macro as committed for snm,
+kickleak and read; leak was not
 run at the crossings (about 8 CPU-minutes a run). The results are in the table
 below (snm is the nominal butterfly, no seeds; kickleak per column pair at a
 -0.58 V rail; read at the crossing's supply and temperature).
 
 | Crossing | snm hold (mV) | kickleak periphery / cells (nA) | read WL to Q (ns) | read CLK to Q (ns) | RAIL bounce (mV) |
 |---|---|---|---|---|---|
-| ss, 1.32 V, -40 C | 491.4 | -0.8 / 9.4 | 0.285 | 1.68 | 10.9 |
-| ff, 1.08 V, 125 C | 241.6 | 4.4 / 79,822 | 0.303 | 1.77 | 12.3 |
-| ss, 1.08 V, 125 C | 333.5 | -0.4 / 79,786 | 0.490 | 2.89 | 9.7 |
-| ff, 1.32 V, -40 C | 398.1 | -0.6 / 97 | 0.196 | 1.14 | 14.4 |
-| ff, 1.32 V, 125 C, passives wcs | 268.3 | 5.0 / 80,107 | 0.209 | 1.33 | 14.5 |
-| ss, 1.08 V, -40 C, passives bcs | 450.5 | -0.7 / 4.2 | 0.507 | 2.79 | 8.6 |
+| ss, 1.32 V, -40 C | 484.2 | -0.8 / 2.9 | 0.287 | 1.68 | 10.8 |
+| ff, 1.08 V, 125 C | 222.9 | 4.6 / 32,471 | 0.303 | 1.77 | 12.3 |
+| ss, 1.08 V, 125 C | 330.5 | -0.5 / 32,424 | 0.486 | 2.89 | 9.5 |
+| ff, 1.32 V, -40 C | 373.4 | -0.7 / 22.8 | 0.196 | 1.14 | 14.4 |
+| ff, 1.32 V, 125 C, passives wcs | 241.7 | 5.1 / 32,539 | 0.209 | 1.33 | 14.6 |
+| ss, 1.08 V, -40 C, passives bcs | 451.5 | -0.7 / 1.5 | 0.508 | 2.80 | 8.5 |
 
-No block stopped working or missed a row at a crossing. The cells' own
-junction current into the kicked rail at 125 C (about 80 uA a column pair
-with the stacked NR, against 32.5 uA with the first cell) is the largest
-figure, and it depends on temperature, not process (section 9).
+No block stopped working at a crossing. The nominal hold SNM at ff, 1.08 V,
+125 C (222.9 mV) is the same case as the hold_snm row at ff_hot, which is
+pending (mean - 3 sigma 184 mV). The cells' own junction current into the
+kicked rail at 125 C (about 32.5 uA a column pair) is the largest figure, and
+it depends on temperature, not process (section 9). The stacked cell of
+section 7 drew about 80 uA there.
 
 ## 14. Mode changes
 
