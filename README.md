@@ -43,28 +43,34 @@ The macro's pins are listed in the table below.
 
 ## 3. Results
 
-The figures below are from the schematic (no layout is drawn yet) at tt,
-27 C, from the runs named in doc/design-notes.md, sections 1 and 4, all made
-on 2026-12-24. No figure comes from an extracted layout or from the model,
-which is not built yet. At the other corners the macro
-reads back 1024 bits at ff_hot and fs_cold but fails at ss_cold and sf_cold,
-and the erase fails cold; signoff/pending lists every row not met with its
-figure, and doc/design-notes.md gives the corner figures.
+Every figure below is from the schematic (no layout is drawn yet) and from
+the whole sign-off run of this commit's circuit on a clean clone
+(`bash .ci/run`, 2026-12-24), at the worst corner of each row unless a corner
+is named. No figure comes from an extracted layout or from the model, which is
+not built yet. signoff/pending lists every row not met, with its figure, and
+doc/design-notes.md gives the figures of each bench.
 
-| Row (the specification's limit) | Figure at tt | Run | Met at tt |
+| Row (the specification's limit) | Figure | Bench | Met |
 |---|---|---|---|
-| function_typical (1024 bits) | 1024 bits correct | macro bench, 1.2 V | yes |
-| erase_time (20 ns) | 4.97 ns, worst of four patterns | erase bench, 1.2 V | yes |
-| erase_time_stretch (5 ns, stretch) | 4.97 ns | erase bench, 1.2 V | yes |
-| erase_holds_one (512) | 512 | erase bench, 1.2 V | yes |
-| well_fbb (400 mV) | 313 mV, worst of four patterns | erase bench, 1.2 V | yes |
-| rail_limit (-0.6 V) | -0.549 V at code 15 | erase bench, 1.2 V | yes |
-| erase_margin (30 mV) | 82.1 mV, worst of 40 seeds, -40 C | margin bench, 1.08 V | yes |
-| read_access (4 ns) | 2.12 ns at -40 C, 1.70 ns at 125 C | read bench, 1.08 V | yes |
-| hold_snm (200 mV, mean - 3 sigma) | 236.5 mV at 125 C | snm bench, 1.08 V, 40 seeds | yes |
-| standby_leakage (600 nA, ff_hot) | 2614 nA at ff_hot | leak bench | no |
-| erase_energy (25 pJ) | 17.2 pJ, checkerboard at the trimmed code, 400 ns | erase bench, 1.2 V | yes |
+| function_typical (1024 bits, tt) | 1024 | macro | yes |
+| function_corners (1024 bits) | 1024 at tt, ff_hot and fs_cold; 768 at ss_cold and sf_cold, where the erase fails | macro | no |
+| erase_time (20 ns) | 4.98 ns at tt, 3.51 ns at ff_hot; no erase at ss_cold, sf_cold and fs_cold | erase | no |
+| erase_time_stretch (5 ns, tt, stretch) | 4.98 ns | erase | yes |
+| erase_holds_one (512) | 512 at tt and ff_hot, 256 at fs_cold (all zeros), -1 at ss_cold and sf_cold | erase | no |
+| well_fbb (400 mV) | 382.7 mV at fs_cold | erase | yes |
+| rail_limit (-0.6 V) | -0.646 V at ff_hot | erase | no |
+| erase_energy (25 pJ, tt) | 15.9 pJ | erase | yes |
+| erase_margin (30 mV, 40 seeds) | no margin at ss_cold (the trim on nominal devices rejects the part); margin rows pending | margin | no |
+| read_access (4 ns) | 0.52 ns at ss_cold, -40 C | read | yes |
+| hold_snm (200 mV, mean - 3 sigma) | 184.2 mV at ff_hot, 125 C | snm | no |
+| standby_leakage (600 nA, ff_hot) | 2386 nA | leak | no |
+| vk_loop_stability, vk_startup | not built for the macro's regulator | | no |
 | model_agreement, trim_code, logic and flow rows | not built yet | | no |
+
+The project adds rows of its own: kick_rail_leak (the column periphery's
+current into the kicked rail, KICK2386 nA against 400 nA), read_access_mismatch,
+read_rail_bounce, and the erase and margin rows at 1.32 V, -40 C on slow-n
+parts.
 
 ![Erase of the checkerboard at code 15](doc/erase_tt.png)
 
@@ -80,6 +86,10 @@ Two commands cover the work:
 - `make sim` runs the macro bench at typical (`signoff sim signoff/gopzero.toml macro --corner tt`).
 - `make test` runs what CI runs: the netlists, the generator checks, pytest
   and `signoff run` on each configuration in signoff/.
+
+Two longer sweeps stay outside CI, and their results are in
+doc/design-notes.md: `make crossings` runs the short benches at the crossings
+of the ranges, and `make modes` runs the mode-change tests at every corner.
 
 The sign-off is the `signoff` command, a tool the project needs and does not
 contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -99,8 +109,8 @@ The project is organised in the folders below.
 | xschem/ | leaf cells, edited as schematics |
 | spice/ | blocks above the leaf cells and the top, spice/gopzero.spice; array.py types out array.spice |
 | benches/ | signoff benches (decks and Python command benches), pin drivers, block benches in benches/blocks/ |
-| meas/ | crossing-time and SNM measurements |
-| study/ | the single-cell window study |
+| meas/ | crossing-time and 184.2 mV at ff_hot, 125 C measurements |
+| study/ | the single-cell studies, the erase window (window.py with its terms in study/window/) and the crossings |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | pytest tests of the measurements and mode changes of the whole macro |
 | doc/ | design notes, the review tables (review.md, design_review.rst) and plots |

@@ -581,3 +581,19 @@ passed at tt with the wordlines on RAIL (`python3 -m pytest -q -n 2
 tests/test_modes.py -k "glitch or key_not"`, 224 s). The corner sweep was not
 run in this step, and the power-up and back-to-back cases of R2-3 wait for a
 ready detector in the macro (signoff/pending).
+
+## 15. Run times and CI
+
+The whole CI of this step (`HOME=$(mktemp -d) CI=true bash .ci/run` on a
+clean clone beside the shared folder, 2026-12-24, 8 cores) took 72.8 minutes
+of wall time and 508 CPU-minutes (504 user, 4 system): pytest about 5 minutes,
+the spec check 4,065 s, the planted fault 28 s. That is more than twice the
+240 CPU-minutes aimed at and close to the 75-minute ceiling; a 2-core machine
+would not finish it within CI's 120 minutes. The macro bench (two patterns
+of about 0.6 us at five corners) is the largest part, then the margin bench
+(280 seeded runs of about 20 s, most of it the drivers' operating point) and
+the read bench (about 27 CPU-minutes over its corners and seeds). The bench
+CPU times measured while working are: kickleak 7 s a corner, snm 62 s a
+corner, leak 459 s at ff_hot, read 21-30 s a run, margin about 20 s a run,
+one 85 ns whole-macro erase run 117-132 s. The whole-run per-bench split was
+not taken from this run (signoff/pending, ci.time).
