@@ -8,7 +8,13 @@
 * KICK falls: all plates back to VK over about 100 ns.
 * Each unit has its own driver, so the code steps are MIM ratios.
 .subckt kick KICK HOLDOFF T0 T1 T2 T3 RAIL VDD VSS
-xvref KICK VK VDD VSS kick_vref
+* plate level: the regulator senses VK where the bank takes it
+xvref KICK VK VK VREF VDD VSS kick_vref
+xbank KICK HOLDOFF T0 T1 T2 T3 RAIL VK VDD VSS kick_bank
+.ends kick
+
+* ---- bank, plate drivers and holder: the regulator's load -------------------
+.subckt kick_bank KICK HOLDOFF T0 T1 T2 T3 RAIL VK VDD VSS
 xhold HOLDOFF RAIL VDD VSS kick_holder
 * base unit: kicked at every code
 xub KICK HOLDOFF VDD RAIL VK VDD VSS kick_plate
@@ -31,4 +37,4 @@ xu3_4 KICK HOLDOFF T3 RAIL VK VDD VSS kick_plate
 xu3_5 KICK HOLDOFF T3 RAIL VK VDD VSS kick_plate
 xu3_6 KICK HOLDOFF T3 RAIL VK VDD VSS kick_plate
 xu3_7 KICK HOLDOFF T3 RAIL VK VDD VSS kick_plate
-.ends kick
+.ends kick_bank

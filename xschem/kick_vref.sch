@@ -13,8 +13,11 @@ T {First typed out from a device table; edited as a schematic since.} -400 -470 
 T {VK follows VREF through the OTA: a fraction of a nA in standby, 7 uA and a 6 um pass} -400 -440 0 0 0.2 0.2 {}
 T {from KICK rising until about 300 ns after KICK falls, while the plates recharge.} -400 -420 0 0 0.2 0.2 {}
 T {VREF is not self-biased: the leaker current sets it, with no start-up state.} -400 -400 0 0 0.2 0.2 {}
+T {VKS is the OTA's sense input (VK one level up); VREF is a pin for the ready detector and the loop bench.} -400 -380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=KICK}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=VK}
+C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=VKS}
+C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=VREF}
 C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MLK1 l=1.0u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -56,7 +59,7 @@ T {CREF: 26x26 um, 1 pF: the OTA moves VREF by under 2 mV when
 it switches on} -60 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l23 lab=N1}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l24 lab=VK}
+C {devices/lab_pin.sym} 580 260 0 0 {name=l24 lab=VKS}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l25 lab=TL}
 C {devices/lab_pin.sym} 620 260 0 1 {name=l26 lab=VSS}
 T {M1: 2/2, input pair: long for gain, small so that it moves
