@@ -595,5 +595,24 @@ of about 0.6 us at five corners) is the largest part, then the margin bench
 the read bench (about 27 CPU-minutes over its corners and seeds). The bench
 CPU times measured while working are: kickleak 7 s a corner, snm 62 s a
 corner, leak 459 s at ff_hot, read 21-30 s a run, margin about 20 s a run,
-one 85 ns whole-macro erase run 117-132 s. The whole-run per-bench split was
-not taken from this run (signoff/pending, ci.time).
+one 85 ns whole-macro erase run 117-132 s.
+
+signoff does not report CPU time per bench, so the split of that run is
+taken from its run folders' file times (first file written to last, summed
+over each bench's folders). While the run was on, every core was busy with
+several folders at once, so these wall times stand for each bench's share of
+the machine rather than its CPU seconds. The table below gives them.
+
+| Bench | Run folders | Wall time summed (min) | Longest folder (min) |
+|---|---|---|---|
+| macro | 5 | 252.2 | 67.7 (fs_cold) |
+| margin | 280 | 92.0 | 0.6 |
+| erase | 7 | 84.2 | 22.0 (tt) |
+| read | 91 | 51.8 | 3.0 |
+| leak | 1 | 4.2 | 4.2 |
+| snm | 400 | 4.0 | 0.0 |
+| kickleak | 5 | 1.6 | 0.4 |
+
+The macro bench is half of the run. Each corner runs two patterns of about
+0.58 us side by side, and the ten processes of its five corners alone
+outnumber the eight cores.
