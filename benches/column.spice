@@ -112,7 +112,7 @@ xlbn VSS EB VSS VSS sg13_lv_nmos w=5.4u l=0.13u ng=12 m=1
 
 * ---- erase drivers at rest: the well driver and the rail holder
 xwell VSS ERASE NWE VDD VSS welldrv
-xhold VSS RAIL VDD VSS kick_holder
+xhold VSS VSS RAIL BOOST VDD VSS kick_holder
 
 * ---- estimated loads of the array
 * Wire as in the array; columns 0 to 13 also carry the junctions of their
