@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 1780 2080 0 0 {name=l245 lab=ENB}
 C {devices/lab_pin.sym} 1820 2110 0 1 {name=l246 lab=RAIL}
 C {devices/lab_pin.sym} 1820 2080 0 1 {name=l247 lab=VSS}
 T {MVB: 0.3/0.13, VB to RAIL outside the window, so
-MS draws nothing from X into the kicked rail} 1740 2140 0 0 0.2 0.2 {}
+MS is off while RAIL is kicked} 1740 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=MSB2 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2310 0 1 {name=l248 lab=VDD}
 C {devices/lab_pin.sym} -20 2340 0 0 {name=l249 lab=ENB}
@@ -242,12 +242,13 @@ C {devices/lab_pin.sym} 1220 2370 0 1 {name=l256 lab=RAIL}
 C {devices/lab_pin.sym} 1220 2340 0 1 {name=l257 lab=VSS}
 T {MS: 2/0.5, half of MR at the same current: X falls
 while RAIL is more than about 40 mV below VSS} 1140 2400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2340 0 0 {name=MXH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2310 0 1 {name=l258 lab=VDD}
-C {devices/lab_pin.sym} 1780 2340 0 0 {name=l259 lab=EN}
-C {devices/lab_pin.sym} 1820 2370 0 1 {name=l260 lab=X}
-C {devices/lab_pin.sym} 1820 2340 0 1 {name=l261 lab=VDD}
-T {MXH: 0.15/0.13, X high outside the window} 1740 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2340 0 0 {name=MXL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2310 0 1 {name=l258 lab=X}
+C {devices/lab_pin.sym} 1780 2340 0 0 {name=l259 lab=ENB}
+C {devices/lab_pin.sym} 1820 2370 0 1 {name=l260 lab=VSS}
+C {devices/lab_pin.sym} 1820 2340 0 1 {name=l261 lab=VSS}
+T {MXL: 0.15/0.13, X low outside the window, so that MS, at RAIL with
+Vgs = 0, sees no drain voltage in standby (about 100 nA otherwise at ff_hot)} 1740 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MXP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l262 lab=VDD}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l263 lab=X}
