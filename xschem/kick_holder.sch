@@ -10,6 +10,9 @@ S {}
 E {}
 T {kick_holder.sch   rail holder with its gate switch, and the ballast} -400 -520 0 0 0.4 0.4 {}
 T {First typed out from a device table; edited as a schematic since.} -400 -470 0 0 0.2 0.2 {}
+T {The holder lets go of RAIL at once on HOLDOFF and ties it again only once KD (KICK with its fall} -400 -440 0 0 0.2 0.2 {}
+T {delayed about 5 ns) has fallen too. Between KICK falling and KD falling, BOOST is high while RAIL} -400 -420 0 0 0.2 0.2 {}
+T {is more than about 40 mV below VSS, so the plates rise from VDD and RAIL comes back with the bank's charge.} -400 -400 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -330 0 0 {name=p0 lab=KICK}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=HOLDOFF}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=RAIL}
