@@ -106,21 +106,29 @@ as signoff does, with SIGNOFF_CORNER, calls erase.main() and prints the
 children's CPU time), because `signoff sim signoff/gopzero.toml erase --corner tt` also
 starts the 1.32 V, -40 C point of the same corner beside it, ten ngspice
 processes at once (section 5). The erase bench's figures at tt and ss_cold
-are given in the table below, with VK from the first reference.
+are given in the table below, with VK from the first reference (fs_cold
+and ff_hot were run as well).
 
-| figure | tt | ss_cold |
-|---|---|---|
-| trim_lowest_code / trim_code | 8 / 12 | 9 / 13 |
-| time_ns (worst pattern) | 4.811 | no cell flips |
-| droop_checker_mv | 19.6 | not measurable |
-| droop_zeros_mv | 43.3 | not measurable |
-| energy_pj (checkerboard, code 12, 420 ns) | 20.894 | not run (row at tt only) |
-| rail_min_v (all ones, code 15) | -0.6109 | -0.3474 |
-| rail_release_max_v | 0.0010 | 0.0060 |
-| cells_one | 512 | -1 (no flips) |
-| well_fbb_mv | 313.3 | 303.6 |
-| stress_vds_v / stress_vgs_v | 1.811 / 1.811 | 1.427 / 1.427 |
-| CPU time (s) / wall time (s) | 1490 / 677 | 1281 / 394 |
+| figure | tt | ss_cold | fs_cold | ff_hot |
+|---|---|---|---|---|
+| trim_lowest_code / trim_code | 8 / 12 | 9 / 13 | 5 / 9 | 7 / 11 |
+| time_ns (worst pattern) | 4.811 | no cell flips | all zeros not erased; checkerboard 6.355 | 3.444 |
+| droop_checker_mv | 19.6 | not measurable | 33.7 | -10.4 (cells flip while RAIL still falls) |
+| droop_zeros_mv | 43.3 | not measurable | not measurable | -7.7 |
+| energy_pj (checkerboard, trimmed code, 420 ns) | 20.894 | not run (row at tt only) | not run | not run |
+| rail_min_v (all ones, code 15) | -0.6109 | -0.3474 | -0.6040 | -0.6992 |
+| rail_release_max_v | 0.0010 | 0.0060 | 0.0001 | 0.0389 |
+| cells_one | 512 | -1 (no flips) | 256 | 512 |
+| well_fbb_mv | 313.3 | 303.6 | 383.0 | 309.2 |
+| stress_vds_v / stress_vgs_v | 1.811 / 1.811 | 1.427 / 1.427 | 1.924 / 1.924 | 2.005 / 2.020 |
+| CPU time (s) / wall time (s) | 1490 / 677 | 1281 / 394 | 1189 / 306 | 1248 / 319 |
+
+At fs_cold all zeros stay unerased at the trimmed code 9, as they did with
+the first bank (256 cells, design notes section 4). The four codes above the
+warm trim (about 110 mV at VK 0.79 V) do not cover the cold rise of the flip
+kick, the first reference's lower VK when cold and the all-zero droop
+together. This is the window of design notes section 6, and it waits for
+the new reference.
 
 Nothing flips at ss_cold because the first reference gives VK = 0.443 V at
 ss, -40 C, 1.08 V (settled operating point of the kick block, the same with
@@ -147,6 +155,10 @@ Other benches are listed in the table below.
 | kickleak | `signoff sim signoff/gopzero.toml kickleak --corner tt` (drives RAIL from a source, so the bank does not enter it) | tt | rail_leak_na = -0.75, cells_rail_na = 23.8 | 11 |
 | depth per code | scratch script, kick and well drivers on the margin bench's lumped load | tt, 27 C, 1.08 V | section 1.1 | 49 |
 | rail capacitance | two scratch decks, array and wordline drivers, RAIL ramped | tt, 27 C, 1.2 V | 0.97 pF (all ones), 0.47 pF (all zeros) | a few |
+
+The first reference's 1.03 V at 125 C takes code 15 to -0.699 V at ff_hot
+and the stress past 2.0 V, since the new ratio (0.773 at code 15) is deeper
+than the first bank's for the same VK. With VK at 0.70 V code 15 is 0.541 V.
 
 The release at the other corners, all ones at code 15, one run each
 (the same short script), is given in the table
@@ -224,7 +236,7 @@ regulator; the new one should hold VK over T_E.
 
 ## 6. Lines for signoff/pending
 
-    gopzero:spec:rail_limit           -0.611 V at code 15 at tt with the first reference (VK 0.79 V; schematic): the bank is sized by ratio for the new reference, depth/VK = 0.773 at code 15, 0.541 V at VK 0.70 V and 0.580 V at 0.75 V
+    gopzero:spec:rail_limit           -0.611 V at code 15 at tt and -0.699 V at ff_hot with the first reference (VK 0.79 and 1.03 V; schematic): the bank is sized by ratio for the new reference, depth/VK = 0.773 at code 15, 0.541 V at VK 0.70 V and 0.580 V at 0.75 V
     gopzero:spec:standby_leakage      (replace the erase drivers' figure) the kick block alone draws 779 nA at code 0 and 739 nA at code 12 at ff_hot with the 52 pF bank, 365 and 334 nA with the first
     kick.vk_sag       VK falls by 0.16 V (tt) and 0.24 V (ss_cold) during T_E with the first regulator; the release needs it held
 
@@ -233,9 +245,10 @@ measured above. The review table can name this file's section 3 for R2-1.
 
 ## 7. What is open
 
-- The erase bench at ff_hot, sf_cold and fs_cold was not run with the new
-  bank (only the single code-15 runs above), nor the margin and macro
-  benches, nor study/window.py with the measured a and b.
+- The erase bench at sf_cold was not run with the new bank, nor the margin
+  and macro benches, nor study/window.py with the measured a and b.
+- rail_limit and the stress at ff_hot and tt, and the erase at ss_cold and
+  fs_cold (all zeros), wait for the new reference; the bank is sized for it.
 - The standby increase above. A weak keeper instead of the big stack for
   unselected units would save about 10 nA a unit at code 0 and cost about
   5 nA a selected unit: not worth it at the trimmed codes, not built.
