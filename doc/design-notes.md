@@ -616,3 +616,81 @@ the machine rather than its CPU seconds. The table below gives them.
 The macro bench is half of the run. Each corner runs two patterns of about
 0.58 us side by side, and the ten processes of its five corners alone
 outnumber the eight cores.
+
+## 16. The larger bank and the recycling release
+
+The bank is 22 equal units of 35 x 35 um cap_cmim (Cu = 1.84 pF), each with
+its own plate driver: seven base units kicked at every code and 1, 2, 4 and
+8 units on T0 to T3. Six 34 x 34 um ballast units in kick_holder give
+Cx = 10.4 pF, so RAIL carries about 52 pF in all, four times the first
+bank. The array's own rail capacitance was measured with the 16 wordline
+drivers (RAIL ramped from 0 to -0.5 V over 20 ns, tt, two scratch decks):
+0.97 pF with every cell at 1 and 0.47 pF for the first 0.1 V with every cell
+at 0. The depth per code, measured with the kick and well drivers on the
+margin bench's lumped load (tt, 27 C, 1.08 V, schematic, 2026-12-24), is
+given in the table below. The fit is depth/VK = 0.2462 + 0.03514 code,
+1 % under the window's ratio (0.248 + 0.0355 code).
+
+| Code | Depth at VK 0.79 V (mV) | Depth/VK |
+|---|---|---|
+| 0 | 193.0 | 0.2462 |
+| 4 | 303.3 | 0.3871 |
+| 8 | 413.4 | 0.5279 |
+| 12 | 523.5 | 0.6684 |
+| 15 | 606.2 | 0.7733 |
+
+Unselected units rest at VSS and selected units at VK, so no plate moves at
+HOLDOFF and an erase spends only the selected plates' charge. The holder lets
+go of RAIL at once on HOLDOFF. At the end of T_E the selected plates rise with
+the holder still off, so RAIL returns to VSS with the bank's own charge, and
+the holder ties RAIL when KD falls (KICK with its falling edge delayed by
+rhigh 54 kohm on an 8 x 8 um MIM, 5.3 ns at tt, 9.7 ns at ss_cold, each
+before the sequencer's done). Each plate has a boost from VDD (two 3 um NMOS
+in series) that acts only while a detector in kick_holder sees RAIL more
+than about 40 mV below VSS, and only in the release window.
+
+The erase bench with this bank and the first reference (benches/erase.py's
+main at each corner under spicerun.standalone, schematic, 2026-12-24) gave
+the figures in the table below. ss_cold and the fs_cold all-zero case fail on
+the first reference's plate level (0.443 V at ss, -40 C), not on the bank.
+
+| Figure | tt | ss_cold | fs_cold | ff_hot |
+|---|---|---|---|---|
+| Lowest / trimmed code | 8 / 12 | 9 / 13 | 5 / 9 | 7 / 11 |
+| Erase time (ns) | 4.81 | no flip | zeros not erased | 3.44 |
+| Droop, checkerboard / zeros (mV) | 19.6 / 43.3 | | 33.7 / | |
+| Energy (pJ) | 20.9 | | | |
+| RAIL at code 15 (V) | -0.611 | -0.347 | -0.604 | -0.699 |
+| RAIL after release (mV) | 1.0 | 6.0 | 0.1 | 38.9 |
+| Well bias (mV) | 313 | 304 | 383 | 309 |
+| CPU (s) | 1490 | 1281 | 1189 | 1248 |
+
+On the slow part at its trim point (ss, 27 C, 1.08 V, code 13, one run each)
+the checkerboard erased in 7.11 ns with 14.3 mV of droop and all zeros in
+7.20 ns with 33.9 mV. The read bounce on RAIL at ff, -40 C, 1.32 V fell to
+8.85 mV (14.5 mV with the first bank). All eight mode tests passed at tt.
+
+The energy is 20.9 pJ against the row's 25 pJ and the 15 pJ budget. The
+release takes about 9 pC, which is VK Csel Crest / Ctot and falls only with
+a smaller bank. The kick block's standby current at ff_hot rose from 365 to
+779 nA at code 0 (739 nA at code 12): the gate current of an unselected
+unit's 30 um stack, which now rests on, is about 16 nA, and a selected
+unit's wider stack leaks about 9.5 nA from VK.
+
+Design failures found on the way:
+
+- Plates rising through VK alone. The holder tied RAIL at -0.38 V, 16 ns
+  after KICK fell, with the plates at 0.16 V (tt, all zeros, code 12). The
+  regulator sources about 0.35 mA while the release needs about 9 pC. Fix:
+  the boost from VDD in every unit and the holder tied 5 ns after KICK
+  falls; RAIL is then at -0.085 V when the holder ties it.
+- The release detector drew 97 nA in standby at ff_hot (its 2/0.5 NMOS with
+  Vgs = 0 between RAIL and a node at VDD). Fix: that node is held at VSS
+  outside the release window.
+- A release delay longer than the sequencer's done. A weak PMOS on 150 fF let
+  KD fall 14-16 ns after KICK, after ERASE had fallen at 8 ns. Fix: the rhigh
+  RC delay above.
+- VK sags during T_E (0.79 to 0.63 V at tt, 0.44 to 0.20 V at ss_cold with
+  the first regulator), since every plate leaves VK during the kick. At
+  ss_cold the boost then lifts the plates above VK and they settle back
+  through MPU.
