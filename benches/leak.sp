@@ -18,7 +18,8 @@ xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl0_0 bl0_1 bl0_2 bl0_3 bl0_4 bl0_5 bl0_6 bl0_7 bl0_8 bl0_9 bl0_10 bl0_11 bl0_12 bl0_13 bl0_14 bl0_15
 + blb0_0 blb0_1 blb0_2 blb0_3 blb0_4 blb0_5 blb0_6 blb0_7 blb0_8 blb0_9 blb0_10 blb0_11 blb0_12 blb0_13 blb0_14 blb0_15
 + nwe0 rail0 vdd0 0 array
-xkick0 0 0 0 0 0 0 rail0 vdd0 0 kick
+xkick0 0 0 0 0 0 0 rail0 rdy0 vdd0 0 kick
+.ic v(xkick0.xready.q)={vdd} v(xkick0.xready.qb)=0 v(xkick0.xready.tm)={vdd}
 xwell0 0 0 nwe0 vdd0 0 welldrv
 
 * precharge off (PRE_N high, BLCLR low), column mux off, write drivers off
@@ -74,7 +75,8 @@ xarr1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15
 + blb1_0 blb1_1 blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11 blb1_12 blb1_13 blb1_14 blb1_15
 + nwe1 rail1 vdd1 0 array
-xkick1 0 0 0 0 0 0 rail1 vdd1 0 kick
+xkick1 0 0 0 0 0 0 rail1 rdy1 vdd1 0 kick
+.ic v(xkick1.xready.q)={vdd} v(xkick1.xready.qb)=0 v(xkick1.xready.tm)={vdd}
 xwell1 0 0 nwe1 vdd1 0 welldrv
 
 * precharge off (PRE_N high, BLCLR low), column mux off, write drivers off

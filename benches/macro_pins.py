@@ -26,11 +26,15 @@ def pwl(events, initial):
     return "pwl({})".format(" ".join(points))
 
 
-def macro(waves, initial):
-    """The macro and its bench: waves maps pin to events, initial to the level at 0."""
+def macro(waves, initial, ramp=None):
+    """The macro and its bench: waves maps pin to events, initial to the level at 0.
+
+    With ramp (seconds), VDD rises from 0 V over that time: a power-up.
+    """
+    supply = "pwl(0 0 {:.4g} {{vdd}})".format(ramp) if ramp else "{vdd}"
     lines = [
         ".include {root}/benches/pindrv.inc",
-        "vdd vdd 0 {vdd}",
+        "vdd vdd 0 " + supply,
         "vdrv vdrv 0 {vdd}",
     ]
     for pin in INPUTS:
@@ -49,25 +53,26 @@ def code_levels(code):
 
 
 def simulate(waves, initial, vectors, stop, name, pattern="zeros", step="0.05n", largest="0.1n",
-             minutes=60, temp=None, vdd=None):
+             minutes=60, temp=None, vdd=None, ramp=None):
     """Runs the macro with its bench and returns (time, {vector: values}).
 
-    Vectors are node names, or i(source) for a bench source's current.
+    Vectors are node names, or i(source) for a bench source's current. With
+    ramp, the run is a power-up from 0 V: no stored cells, no settled kick block.
     """
     import os
     from benches import settle, spicerun
     from meas import crossing
 
     code = sum(initial.get("TRIM{}".format(k), 0) << k for k in range(4))
-    settled = settle.kick_ic("xtop.xkick", code, temp, vdd, name=name + "_settle")
+    settled = "" if ramp else settle.kick_ic("xtop.xkick", code, temp, vdd, name=name + "_settle")
     probes = " ".join(v if v.startswith("i(") else "v({})".format(v) for v in vectors)
     text = "\n".join([
         "* {}".format(name),
         spicerun.header(temp, vdd),
         spicerun.macro_includes(),
-        ".include {}/benches/ic/top_{}.inc".format(spicerun.ROOT, pattern),
+        "" if ramp else ".include {}/benches/ic/top_{}.inc".format(spicerun.ROOT, pattern),
         settled,
-        macro(waves, initial).replace("{root}", spicerun.ROOT),
+        macro(waves, initial, ramp).replace("{root}", spicerun.ROOT),
         ".control",
         "set num_threads=1",
         "save " + probes,

@@ -51,7 +51,8 @@ rera ee erase 200
 rhold hh holdoff 200
 rkick kk kick 200
 rtrim tt trim 200
-xkick kick holdoff trim trim trim trim rail vdd 0 kick
+xkick kick holdoff trim trim trim trim rail rdy vdd 0 kick
+.ic v(xkick.xready.q)={{vdd}} v(xkick.xready.qb)=0 v(xkick.xready.tm)={{vdd}}
 xwell kick erase nwe vdd 0 welldrv
 crail rail 0 {rail_load}
 cwell nwe 0 {well_load}

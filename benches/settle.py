@@ -21,7 +21,7 @@ vdd vdd 0 {{vdd}}
 vkick kick 0 0
 vhold holdoff 0 0
 {trims}
-xkick kick holdoff t0 t1 t2 t3 rail vdd 0 kick
+xkick kick holdoff t0 t1 t2 t3 rail rdy vdd 0 kick
 .control
 set num_threads=1
 op
@@ -29,6 +29,11 @@ print all
 .endc
 .end
 """
+
+# The operating point finds the ready latch at its metastable point and the
+# power-up timer below VDD (rshunt against a leaker of a few pA), while the
+# settled state has V_K ready and the timer run out.
+READY = {"xready.q": "{vdd}", "xready.qb": "0", "xready.tm": "{vdd}"}
 
 
 def kick_ic(prefix, code, temp=None, vdd=None, name="settle"):
@@ -42,7 +47,8 @@ def kick_ic(prefix, code, temp=None, vdd=None, name="settle"):
         node, value = match.groups()
         if "#" in node or "[" in node:
             continue
-        lines.append(".ic v({}.{})={}".format(prefix, node[len("xkick."):], value))
+        node = node[len("xkick."):]
+        lines.append(".ic v({}.{})={}".format(prefix, node, READY.get(node, value)))
     if not any(line.lower().startswith(".ic v({}.xvref.vk".format(prefix).lower()) or ".vk)" in line.lower()
                for line in lines):
         raise spicerun.SimulationError("the kick block's operating point has no VK")

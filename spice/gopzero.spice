@@ -16,11 +16,11 @@ xrep WLEN PRE_N RBL VDD VSS replica
 * far ends of the wordlines and of column 15 feed the kick interlock
 xtamper TAMPER TRIM0 TRIM1 TRIM2 TRIM3
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ BL15 BLB15 ERASE BUSY BLCLR KICK HOLDOFF T0 T1 T2 T3 VDD VSS tamper
++ BL15 BLB15 ERASE BUSY BLCLR KICK HOLDOFF T0 T1 T2 T3 RDY VDD VSS tamper
 
 * ---- erase drivers -------------------------------------------------------------
 xwell KICK ERASE NWE VDD VSS welldrv
-xkick KICK HOLDOFF T0 T1 T2 T3 RAIL VDD VSS kick
+xkick KICK HOLDOFF T0 T1 T2 T3 RAIL RDY VDD VSS kick
 
 * ---- row decoder and array ----------------------------------------------------
 xdec RA0 RA1 RA2 RA3 WLEN

@@ -7,9 +7,11 @@
 * must follow HOLDOFF by 2.5 ns or more). KICK: selected plates to VSS.
 * KICK falls: all plates back to VK over about 100 ns.
 * Each unit has its own driver, so the code steps are MIM ratios.
-.subckt kick KICK HOLDOFF T0 T1 T2 T3 RAIL VDD VSS
+.subckt kick KICK HOLDOFF T0 T1 T2 T3 RAIL RDY VDD VSS
 * plate level: the regulator senses VK where the bank takes it
 xvref KICK VK VK VREF VDD VSS kick_vref
+* RDY low from HOLDOFF or power-up until a replica plate is back at VK
+xready KICK HOLDOFF VK VK RDY VDD VSS kick_ready
 xbank KICK HOLDOFF T0 T1 T2 T3 RAIL VK VDD VSS kick_bank
 .ends kick
 

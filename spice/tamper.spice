@@ -7,7 +7,7 @@
 * is not valid while it wakes up.
 .subckt tamper TAMPER TRIM0 TRIM1 TRIM2 TRIM3 WLF0 WLF1 WLF2 WLF3 WLF4 WLF5 WLF6 WLF7
 + WLF8 WLF9 WLF10 WLF11 WLF12 WLF13 WLF14 WLF15 BLS BLBS ERASE BUSY BLCLR KICK HOLDOFF
-+ T0 T1 T2 T3 VDD VSS
++ T0 T1 T2 T3 RDY VDD VSS
 
 * ---- input inverter and edge pulse (set high for 0.5 ns on every rising edge)
 xi1 TAMPER tbn VDD VSS inv
@@ -59,7 +59,8 @@ xf1 set era eranf VDD VSS nor2x
 xf2 set ho honf VDD VSS nor2
 xf3 set readyn blk blx VDD VSS lg_aoi21
 xo1 eranf ERASE VDD VSS inv4
-xo2 eranf BUSY VDD VSS inv2l
+* BUSY stays high after the erase until the kick block reports V_K ready
+xo2 eranf RDY BUSY VDD VSS nand2l
 xo3 blx BLCLR VDD VSS inv4
 xo4 honf HOLDOFF VDD VSS inv2l
 xo5 kx KICK VDD VSS inv2l

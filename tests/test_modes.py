@@ -19,20 +19,23 @@ from meas import crossing
 ROWS = COLUMNS = 16
 CELLS = ["xtop.xarray.xr{}c{}.q".format(r, c) for r in range(ROWS) for c in range(COLUMNS)]
 PINS = ["q{}".format(k) for k in range(8)]
-BUSY = ["tamper", "busy", "xtop.rail", "xtop.nwe", "xtop.holdoff"]
+BUSY = ["tamper", "busy", "xtop.rail", "xtop.nwe", "xtop.holdoff", "xtop.erase", "xtop.kick", "xtop.rdy"]
 CORNER = os.environ.get("GOPZERO_CORNER")
 VDD = spicerun.corner(CORNER)[1] if CORNER else 1.2
 # HOLDOFF falls T_E after the edge: 29.6 ns at tt in the tamper block bench
 HOLD_TIME_TT = 30.0e-9
+# RDY rises about 320 ns after KICK falls at tt (kick block, schematic)
+READY_WAIT = 450e-9
 
 
 @pytest.fixture
 def bench(tmp_path, request):
-    def run(seq, stop, pattern="checker", vectors=(), vdd=VDD, code=15):
+    def run(seq, stop, pattern="checker", vectors=(), vdd=VDD, code=15, ramp=None):
         spicerun.standalone(str(tmp_path), vdd=vdd, corner_name=CORNER)
         seq.initial.update(macro_pins.code_levels(code))
         names = list(BUSY) + list(vectors)
-        return macro_pins.simulate(seq.waves, seq.initial, names, stop, request.node.name, pattern=pattern)
+        return macro_pins.simulate(seq.waves, seq.initial, names, stop, request.node.name, pattern=pattern,
+                                   ramp=ramp)
     if not os.path.isdir(os.path.join(spicerun.ROOT, "build", "spice")):
         pytest.fail("no netlists: run make netlist first")
     return run
@@ -60,6 +63,18 @@ def release(time, v, vdd, after=None):
     return crossing.first_crossing(time, v["busy"], 0.5 * vdd, rising=False, after=start)
 
 
+def erase_end(time, v, vdd, after=None):
+    """ERASE falling: the erase is over, though BUSY waits for V_K."""
+    start = edge(time, v, vdd) if after is None else after
+    return crossing.first_crossing(time, v["xtop.erase"], 0.5 * vdd, rising=False, after=start)
+
+
+def pulses(time, values, vdd):
+    """Rising crossings of half the supply."""
+    high = np.asarray(values) > 0.5 * vdd
+    return int(np.count_nonzero(high[1:] & ~high[:-1]))
+
+
 def well_bias(time, v, vdd):
     return vdd - np.min(v["xtop.nwe"][time > edge(time, v, vdd)])
 
@@ -73,7 +88,7 @@ def test_tamper_mid_read(bench):
     time, v = bench(seq, seq.time, vectors=CELLS + PINS)
     assert ones(v, VDD) == 256
     assert pins_byte(v, time, time[-1], VDD) == 0
-    assert release(time, v, VDD) < time[-1] - 5e-9
+    assert erase_end(time, v, VDD) < time[-1] - 5e-9
 
 
 def test_tamper_mid_write(bench):
@@ -138,7 +153,7 @@ def test_second_edge_after_release_keeps_well_bias(bench, after_release):
     assert well_bias(time, v, VDD) <= 0.4
     assert np.min(v["xtop.rail"]) >= -0.6
     assert ones(v, VDD) == 256
-    assert v["busy"][-1] < 0.5 * VDD
+    assert v["xtop.erase"][-1] < 0.5 * VDD
 
 
 def test_key_not_on_q_after_release(bench):
@@ -172,3 +187,46 @@ def test_release_bump_code15_high_supply(bench):
     bump = float(np.max(v["xtop.rail"][time > hold_off]))
     print("release bump {:.1f} mV".format(bump * 1e3))
     assert bump <= 0.05
+
+
+def test_power_up_then_early_tamper(bench):
+    ramp = 20e-9
+    seq = sequence.Sequence(start=40e-9)
+    seq.idle(2)
+    seq.tamper(seq.time)
+    seq.wait(80e-9)
+    time, v = bench(seq, seq.time, ramp=ramp)
+    powered = time > 2 * ramp
+    first = edge(time, v, VDD)
+    print("power-up: KICK pulses {}, ERASE falls {:.1f} ns after the edge, RDY at most {:.3f} V".format(
+        pulses(time, v["xtop.kick"], VDD), (erase_end(time, v, VDD) - first) * 1e9,
+        float(np.max(v["xtop.rdy"][powered]))))
+    # the erase runs whole although V_K is not up; BUSY holds until it is
+    assert pulses(time, v["xtop.kick"], VDD) == 1
+    assert erase_end(time, v, VDD) - first > 25e-9
+    assert np.max(v["xtop.rdy"][powered]) < 0.5 * VDD
+    assert np.min(v["busy"][powered]) > 0.5 * VDD
+
+
+def test_back_to_back_tamper(bench):
+    seq = sequence.Sequence()
+    seq.idle(3)
+    first = seq.time
+    seq.tamper(first)
+    second_at = first + HOLD_TIME_TT + 25e-9
+    seq.tamper(second_at)
+    seq.wait(HOLD_TIME_TT + 20e-9 + READY_WAIT)
+    time, v = bench(seq, seq.time, pattern="zeros", vectors=CELLS)
+    second = crossing.first_crossing(time, v["tamper"], 0.5 * VDD, after=first + 10e-9)
+    first_end = erase_end(time, v, VDD)
+    ready = crossing.first_crossing(time, v["xtop.rdy"], 0.5 * VDD, after=second)
+    busy_end = release(time, v, VDD, after=second)
+    print("second edge {:.1f} ns after the first ERASE fell, RDY {:.1f} ns and BUSY {:.1f} ns after it".format(
+        (second - first_end) * 1e9, (ready - second) * 1e9, (busy_end - second) * 1e9))
+    # the second edge comes while V_K is still recharging, and erases again
+    assert first_end < second < crossing.first_crossing(time, v["xtop.rdy"], 0.5 * VDD, after=first_end)
+    assert pulses(time, v["xtop.kick"], VDD) == 2
+    assert ones(v, VDD) == 256
+    window = (time > edge(time, v, VDD) + 1e-9) & (time < ready)
+    assert np.min(v["busy"][window]) > 0.5 * VDD
+    assert busy_end >= ready

@@ -8,6 +8,7 @@ erase_drv bench: kick and welldrv on the 16 x 16 array at tt
 .include ../../build/spice/kick_plate.spice
 .include ../../build/spice/kick_holder.spice
 .include ../../build/spice/kick_vref.spice
+.include ../../build/spice/kick_ready.spice
 .include ../../spice/kick.spice
 .include ../../build/spice/welldrv.spice
 
@@ -34,7 +35,8 @@ rt1 tt1 t1 200
 rt2 tt2 t2 200
 rt3 tt3 t3 200
 
-xk kick holdoff t0 t1 t2 t3 rail vdde 0 kick
+xk kick holdoff t0 t1 t2 t3 rail rdy vdde 0 kick
+.ic v(xk.xready.q)={vdd} v(xk.xready.qb)=0 v(xk.xready.tm)={vdd}
 xw kick erase nwe vdde 0 welldrv
 
 * array: wordlines low, bitlines cleared to VSS and then floating (1 Gohm)

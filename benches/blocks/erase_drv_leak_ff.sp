@@ -13,6 +13,7 @@ erase_drv_leak_ff: standby current of kick and welldrv at ff, 125 C, 1.32 V
 .include ../../build/spice/kick_plate.spice
 .include ../../build/spice/kick_holder.spice
 .include ../../build/spice/kick_vref.spice
+.include ../../build/spice/kick_ready.spice
 .include ../../spice/kick.spice
 .include ../../build/spice/welldrv.spice
 
@@ -25,16 +26,19 @@ vt0 t0 0 1.32
 vt1 t1 0 1.32
 vt2 t2 0 1.32
 vt3 t3 0 1.32
-xk kick holdoff t0 t1 t2 t3 rail vdde 0 kick
+xk kick holdoff t0 t1 t2 t3 rail rdy vdde 0 kick
+* the ready latch has a metastable operating point: it is held ready here
+.ic v(xk.xready.q)=1.32 v(xk.xready.qb)=0 v(xk.xready.tm)=1.32
 xw kick erase nwe vdde 0 welldrv
 
 .control
 set num_threads=1
-op
-let istb = -i(vdde)*1e9
+tran 0.1n 200n
+meas tran istb avg i(vdde) from=150n to=200n
+let istb = -istb*1e9
 echo "standby_erase_path_ff125_na = $&istb"
-let vk = v(xk.vk)
-let vref = v(xk.xvref.vref)
+meas tran vk find v(xk.vk) at=200n
+meas tran vref find v(xk.xvref.vref) at=200n
 echo "vk_ff125_v = $&vk"
 echo "vref_ff125_v = $&vref"
 .endc

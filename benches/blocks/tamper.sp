@@ -50,6 +50,9 @@ vtrim2 trim2_s 0 pwl(0 1.2 9.95n 1.2 10.05n 0)
 rtrim2 trim2_s trim2 200
 vtrim3 trim3_s 0 pwl(0 0 9.95n 0 10.05n 1.2)
 rtrim3 trim3_s trim3 200
+* V_K ready throughout
+vrdy rdy_s 0 {vdd}
+rrdy rdy_s rdy 200
 * ---- far-end wordlines: WLF3 high (a read in progress) until 0.45 ns after edge A
 vwl3 wlf3_s 0 pwl(0 0 3.95n 0 4.05n 1.2 5.3n 1.2 5.6n 0)
 rwl3 wlf3_s wlf3 200
@@ -80,7 +83,7 @@ xnbls bls blclr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xcblbs blbs VSS cap_cmim w=8.2e-6 l=8.2e-6 m=1
 xpblbs blbs erase VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xnblbs blbs blclr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xdut tamper trim0 trim1 trim2 trim3 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7 wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 bls blbs erase busy blclr kick holdoff t0 t1 t2 t3 VDD VSS tamper
+xdut tamper trim0 trim1 trim2 trim3 wlf0 wlf1 wlf2 wlf3 wlf4 wlf5 wlf6 wlf7 wlf8 wlf9 wlf10 wlf11 wlf12 wlf13 wlf14 wlf15 bls blbs erase busy blclr kick holdoff t0 t1 t2 t3 rdy VDD VSS tamper
 * ---- loads: next stages, on their own supply so that i(vdd) is the block's
 * ERASE: ctrl input, 8 SA clears, welldrv tie PMOS (20 um)
 xlen VSS erase VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
