@@ -24,8 +24,8 @@ CORNER = os.environ.get("GOPZERO_CORNER")
 VDD = spicerun.corner(CORNER)[1] if CORNER else 1.2
 # HOLDOFF falls T_E after the edge: 29.6 ns at tt in the tamper block bench
 HOLD_TIME_TT = 30.0e-9
-# RDY rises about 320 ns after KICK falls at tt (kick block, schematic)
-READY_WAIT = 450e-9
+# RDY rises about 430 ns after the second KICK falls at tt in the whole macro
+READY_WAIT = 600e-9
 
 
 @pytest.fixture
@@ -197,13 +197,15 @@ def test_power_up_then_early_tamper(bench):
     seq.wait(80e-9)
     time, v = bench(seq, seq.time, ramp=ramp)
     powered = time > 2 * ramp
-    first = edge(time, v, VDD)
+    # the pins start from 0 V with the supply, so the edge is looked for after the ramp
+    first = crossing.first_crossing(time, v["tamper"], 0.5 * VDD, after=2 * ramp)
+    after = time > first
+    kicks = pulses(time[after], v["xtop.kick"][after], VDD)
     print("power-up: KICK pulses {}, ERASE falls {:.1f} ns after the edge, RDY at most {:.3f} V".format(
-        pulses(time, v["xtop.kick"], VDD), (erase_end(time, v, VDD) - first) * 1e9,
-        float(np.max(v["xtop.rdy"][powered]))))
+        kicks, (erase_end(time, v, VDD, after=first) - first) * 1e9, float(np.max(v["xtop.rdy"][powered]))))
     # the erase runs whole although V_K is not up; BUSY holds until it is
-    assert pulses(time, v["xtop.kick"], VDD) == 1
-    assert erase_end(time, v, VDD) - first > 25e-9
+    assert kicks == 1
+    assert erase_end(time, v, VDD, after=first) - first > 25e-9
     assert np.max(v["xtop.rdy"][powered]) < 0.5 * VDD
     assert np.min(v["busy"][powered]) > 0.5 * VDD
 
@@ -216,8 +218,10 @@ def test_back_to_back_tamper(bench):
     second_at = first + HOLD_TIME_TT + 25e-9
     seq.tamper(second_at)
     seq.wait(HOLD_TIME_TT + 20e-9 + READY_WAIT)
-    time, v = bench(seq, seq.time, pattern="zeros", vectors=CELLS)
+    plate = ["xtop.xkick.vk", "xtop.xkick.vref", "xtop.xkick.xready.r"]
+    time, v = bench(seq, seq.time, pattern="zeros", vectors=CELLS + plate)
     second = crossing.first_crossing(time, v["tamper"], 0.5 * VDD, after=first + 10e-9)
+    print("at the end: VK {:.4f} V, VREF {:.4f} V, replica plate {:.4f} V".format(*(v[name][-1] for name in plate)))
     first_end = erase_end(time, v, VDD)
     ready = crossing.first_crossing(time, v["xtop.rdy"], 0.5 * VDD, after=second)
     busy_end = release(time, v, VDD, after=second)

@@ -16,23 +16,30 @@ kick_ready block bench: trip point over seeds and standby current (ff, 125 C, 1.
 
 .param vdd=1.32 vks=1.04
 vdd vdd 0 {vdd}
-* the settled plate level, as the regulator holds it at this corner
+* the settled plate level as the regulator holds it at this corner, on the
+* decoupling the regulator sees
 vvks vks_s 0 {vks}
 rvks vks_s vks 1k
-* VK staircase from VKS - 14 mV to VKS + 5 mV
-vvk vk_s 0 pwl(0 {vks-0.014}
-+ 0.400u {vks-0.014} 0.405u {vks-0.013} 0.700u {vks-0.013} 0.705u {vks-0.012}
-+ 1.000u {vks-0.012} 1.005u {vks-0.011} 1.300u {vks-0.011} 1.305u {vks-0.010}
-+ 1.600u {vks-0.010} 1.605u {vks-0.009} 1.900u {vks-0.009} 1.905u {vks-0.008}
-+ 2.200u {vks-0.008} 2.205u {vks-0.007} 2.500u {vks-0.007} 2.505u {vks-0.006}
-+ 2.800u {vks-0.006} 2.805u {vks-0.005} 3.100u {vks-0.005} 3.105u {vks-0.004}
-+ 3.400u {vks-0.004} 3.405u {vks-0.003} 3.700u {vks-0.003} 3.705u {vks-0.002}
-+ 4.000u {vks-0.002} 4.005u {vks-0.001} 4.300u {vks-0.001} 4.305u {vks}
-+ 4.600u {vks} 4.605u {vks+0.001} 4.900u {vks+0.001} 4.905u {vks+0.002}
-+ 5.200u {vks+0.002} 5.205u {vks+0.003} 5.500u {vks+0.003} 5.505u {vks+0.004}
-+ 5.800u {vks+0.004} 5.805u {vks+0.005})
-rvk vk_s vk 1k
-xcvk vk 0 cap_cmim w=20e-6 l=20e-6 m=1
+xcvks vks 0 cap_cmim w=80e-6 l=80e-6 m=1
+* VK staircase from VKS - 20 mV to VKS + 5 mV
+vvk vk_s 0 pwl(0 {vks-0.020}
++ 0.400u {vks-0.020} 0.405u {vks-0.019} 0.700u {vks-0.019} 0.705u {vks-0.018}
++ 1.000u {vks-0.018} 1.005u {vks-0.017} 1.300u {vks-0.017} 1.305u {vks-0.016}
++ 1.600u {vks-0.016} 1.605u {vks-0.015} 1.900u {vks-0.015} 1.905u {vks-0.014}
++ 2.200u {vks-0.014} 2.205u {vks-0.013} 2.500u {vks-0.013} 2.505u {vks-0.012}
++ 2.800u {vks-0.012} 2.805u {vks-0.011} 3.100u {vks-0.011} 3.105u {vks-0.010}
++ 3.400u {vks-0.010} 3.405u {vks-0.009} 3.700u {vks-0.009} 3.705u {vks-0.008}
++ 4.000u {vks-0.008} 4.005u {vks-0.007} 4.300u {vks-0.007} 4.305u {vks-0.006}
++ 4.600u {vks-0.006} 4.605u {vks-0.005} 4.900u {vks-0.005} 4.905u {vks-0.004}
++ 5.200u {vks-0.004} 5.205u {vks-0.003} 5.500u {vks-0.003} 5.505u {vks-0.002}
++ 5.800u {vks-0.002} 5.805u {vks-0.001} 6.100u {vks-0.001} 6.105u {vks}
++ 6.400u {vks} 6.405u {vks+0.001} 6.700u {vks+0.001} 6.705u {vks+0.002}
++ 7.000u {vks+0.002} 7.005u {vks+0.003} 7.300u {vks+0.003} 7.305u {vks+0.004}
++ 7.600u {vks+0.004} 7.605u {vks+0.005})
+rvk vk_s vk_m 1k
+vivk vk_m vk 0
+* the bank's plates hold VK in the macro: about 10 pF
+xcvk vk 0 cap_cmim w=80e-6 l=80e-6 m=1
 * HOLDOFF for 100 ns, KICK low
 vhold hold_s 0 pwl(0 0 20n 0 20.1n {vdd} 120n {vdd} 120.1n 0)
 rhold hold_s hold 200
@@ -55,17 +62,21 @@ let ivk = vector(6)
 while seed <= seeds
   setseed $&seed
   mc_source
-  tran 1n 7.5u 0 5n
+  tran 1n 9u 0 1n
   meas tran t_low when v(rdy)=0.66 fall=1
   meas tran t_ready when v(rdy)=0.66 rise=1 from=150n
+  meas tran r_trip find v(xr.r) at=t_ready
   meas tran vk_trip find v(vk) at=t_ready
-  meas tran i_dd avg i(vdd) from=6.5u to=7.5u
-  meas tran i_vk avg i(rvk) from=6.5u to=7.5u
+  meas tran i_dd avg i(vdd) from=8u to=9u
+  meas tran i_vk avg i(vivk) from=8u to=9u
   let index = seed - 1
   let trips[index] = (vk_trip - 1.04)*1000
   let idd[index] = -i_dd*1e9
   let ivk[index] = i_vk*1e9
-  echo "seed $&seed trip_mv = $&trips[$&index] standby_vdd_na = $&idd[$&index] standby_vk_na = $&ivk[$&index]"
+  let trip = trips[index]
+  let supply = idd[index]
+  let plate = ivk[index]
+  echo "seed $&seed trip_mv = $&trip standby_vdd_na = $&supply standby_vk_na = $&plate"
   let seed = seed + 1
 end
 let trip_mean = mean(trips)
