@@ -94,12 +94,13 @@ rings about ±8 mV around VREF until about 7 ms, which the timer covers here.
 ### 2.4 Mode tests (whole macro)
 
 Command `python3 -m pytest -q -n 2 -rA tests/test_modes.py -k "power_up or
-back_to_back"` at tt, 1.2 V, 27 C (447 s wall, two workers): both passed.
+back_to_back"` at tt, 1.2 V, 27 C, on the committed netlists (508 s wall,
+two workers): both passed.
 
 | Test | Result |
 |---|---|
 | test_power_up_then_early_tamper | VDD from 0 V over 20 ns, edge at 50 ns: one KICK, ERASE falls 39.0 ns after the edge, RDY at most 0.4 mV, BUSY at least 1.175 V to the end (130 ns) |
-| test_back_to_back_tamper | all zeros, second edge 16.0 ns after the first ERASE fell: RAIL -0.525 V, then -0.126 V (the plates had not recharged), 256 cells at 1, RDY 460.9 ns and BUSY 461.1 ns after the second edge (430 ns after its KICK fell), BUSY at least 1.176 V until RDY |
+| test_back_to_back_tamper | all zeros, second edge 16.0 ns after the first ERASE fell: RAIL -0.494 V, then -0.130 V (the plates had not recharged), 256 cells at 1, RDY 437.0 ns and BUSY 437.1 ns after the second edge (406 ns after its KICK fell), BUSY at least 1.175 V until RDY; at RDY, VK 0.7361 V, VREF 0.7299 V, replica 0.7359 V |
 
 The power-up run also shows the macro coming up with one ERASE pulse of its
 own before the first edge. The cells do not flip at the early edge, since VK
@@ -173,9 +174,9 @@ power-up and back-to-back cases wait for the ready detector") dropped.
   next step.
 - RDY checks the plates against VK, not VK against VREF. If the regulator
   left VK off VREF after an erase, RDY would not see it. In the back-to-back
-  run VK followed VREF within 0.5 mV at RDY.
+  run VK sat 6.2 mV above VREF at RDY (the regulator still boosted).
 - VREF starts each whole-macro run about 58 to 74 mV under its settled level:
-  the .ic lines give 0.790 V, the first time point shows 0.716 to 0.732 V at
+  the .ic lines give 0.790 V, the first time point shows 0.716 to 0.735 V at
   tt. This happens with the committed macro before this change too (a 20 ns
   run of commit dcff83c gave 0.7317 V at 0 ns, while KICK, ERASE and the boost
   start part-way up from the uic state). Every macro figure that depends on
@@ -225,6 +226,6 @@ power-up and back-to-back cases wait for the ready detector") dropped.
 | `make block B=kick_ready` (ff_hot, six seeds) | 35.7 s |
 | the same deck at tt (copy, not committed) | 27.9 s |
 | test_power_up_then_early_tamper, tt | about 133 s wall (130 ns) |
-| test_back_to_back_tamper, tt | about 437 s wall (670 ns, with its settle run) |
+| test_back_to_back_tamper, tt | about 499 s wall (670 ns, with its settle run) |
 | kick block power-up, ff_hot, 3 ms (scratch) | 107 s |
 | kick block power-up, tt, 16 ms (scratch) | 592 s |
