@@ -38,7 +38,7 @@ meas tran istb avg i(vdde) from=150n to=200n
 let istb = -istb*1e9
 echo "standby_erase_path_ff125_na = $&istb"
 meas tran vk find v(xk.vk) at=200n
-meas tran vref find v(xk.xvref.vref) at=200n
+meas tran vref find v(xk.vref) at=200n
 echo "vk_ff125_v = $&vk"
 echo "vref_ff125_v = $&vref"
 .endc

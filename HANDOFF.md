@@ -215,7 +215,11 @@ power-up and back-to-back cases wait for the ready detector") dropped.
   benches/blocks/erase_drv_108.sp: RDY node on the kick instance and .ic
   lines for the ready latch and timer. benches/blocks/erase_drv_leak_ff.sp
   also became a 200 ns transient (the .ic lines do not act on an operating
-  point). benches/blocks/tamper.sp: RDY pin tied high through 200 ohm.
+  point), and reads VREF as xk.vref, the net it has been on since kick_vref
+  gained its VREF pin. `make block B=erase_drv_leak_ff` now prints
+  359.0 nA for kick and welldrv at ff, 125 C, 1.32 V, with VK 1.0382 V and
+  VREF 1.0415 V. `make block B=tamper` (tt, with RDY tied high) still runs:
+  T_E 29.6 to 29.8 ns, idle current 1.13 nA. benches/blocks/tamper.sp: RDY pin tied high through 200 ohm.
 - tests/test_modes.py: two new tests, BUSY vectors extended, erase_end and
   pulses helpers, and the two assertions named in section 5.
 
@@ -224,6 +228,8 @@ power-up and back-to-back cases wait for the ready detector") dropped.
 | Bench | CPU |
 |---|---|
 | `make block B=kick_ready` (ff_hot, six seeds) | 35.7 s |
+| `make block B=erase_drv_leak_ff` | 10.7 s |
+| `make block B=tamper` | 122 s |
 | the same deck at tt (copy, not committed) | 27.9 s |
 | test_power_up_then_early_tamper, tt | about 133 s wall (130 ns) |
 | test_back_to_back_tamper, tt | about 499 s wall (670 ns, with its settle run) |
