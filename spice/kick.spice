@@ -5,9 +5,11 @@
 * Standby: selected plates at VK, the others at VSS. HOLDOFF: the holder lets
 * go of RAIL. KICK: selected plates to VSS. KICK falls: the selected plates
 * rise with the holder still off, and the holder ties RAIL about 5 ns later.
-.subckt kick KICK HOLDOFF T0 T1 T2 T3 RAIL VDD VSS
+.subckt kick KICK HOLDOFF T0 T1 T2 T3 RAIL RDY VDD VSS
 * plate level: the regulator senses VK where the bank takes it
 xvref KICK VK VK VREF VDD VSS kick_vref
+* RDY low from HOLDOFF or power-up until a replica plate is back at VK
+xready KICK HOLDOFF VK VK RDY VDD VSS kick_ready
 xbank KICK HOLDOFF T0 T1 T2 T3 RAIL VK VDD VSS kick_bank
 .ends kick
 
