@@ -582,6 +582,27 @@ tests/test_modes.py -k "glitch or key_not"`, 224 s). The corner sweep was not
 run in this step, and the power-up and back-to-back cases of R2-3 wait for a
 ready detector in the macro (signoff/pending).
 
+The corner sweep was then run on the macro of commit dcff83c, before the
+larger bank, the ready detector and the new reference came in
+(`GOPZERO_CORNER=C python3 -m pytest -q -n 2 -rA tests/test_modes.py` on a
+clean clone, schematic, 2026-12-24, 10-12 minutes of wall time a corner).
+The results are given in the table below. At ss_cold and sf_cold every case
+that erases fails, because the first reference's plate level leaves those
+parts unerased cold (sections 6 and 8); the release bump passes there
+(0.1 and 0.3 mV). At ff_hot the two second-edge-after-release cases failed;
+the assertion that failed was cut from the run's log, and these cases were
+not run again at ff_hot on the present macro.
+
+| Corner | Passed | Failed |
+|---|---|---|
+| ss_cold | 1 of 8 | every case that erases |
+| sf_cold | 1 of 8 | every case that erases |
+| fs_cold | 8 of 8 | |
+| ff_hot | 6 of 8 | second edge 1 and 3 ns after HOLDOFF falls |
+
+The sweep was not repeated on the present macro: its CPU (about 45 minutes
+of two cores) did not fit beside the whole CI of this step.
+
 ## 15. Run times and CI
 
 The whole CI of this step (`HOME=$(mktemp -d) CI=true bash .ci/run` on a
@@ -694,3 +715,65 @@ Design failures found on the way:
   the first regulator), since every plate leaves VK during the kick. At
   ss_cold the boost then lifts the plates above VK and they settle back
   through MPU.
+
+## 17. Ready detector
+
+kick_ready sits in the kick block and drives RDY into tamper, where BUSY is
+now high while ERASE is high or RDY is low. A tamper edge while RDY is low
+still runs the whole erase. The detector has four parts: a replica plate (a
+24 x 24 um MIM charged from VK a little more slowly than the bank's plates,
+emptied while KICK or HOLDOFF is high), a two-stage comparator of the replica
+against VK with a built-in offset of about 5 mV, which runs on about 2 uA only
+while RDY is low, a power-up timer (a zero-Vgs leaker of the reference's kind
+into a 42 x 42 um MIM with a feedback PMOS), and a latch that HOLDOFF or the
+timer resets and the comparator sets.
+
+The detector compares the plates with VK, not VK with VREF. The regulator's
+own standby offset (VK - VREF of -6.7 to +2.8 mV over nine seeds at tt,
+-7.0 mV nominal at ff_hot, kick block operating point) is as large as the
+quarter-LSB window, so a trip at VREF - 8 mV would leave some parts busy for
+ever. RDY therefore cannot see a regulator that leaves VK off VREF.
+
+The figures are given in the table below (schematic, 2026-12-24).
+
+| Figure | Command, corner | Result |
+|---|---|---|
+| Trip, replica - VK, six seeds | `make block B=kick_ready`, ff_hot | -8.0 to -5.0 mV (mean -5.7, sigma 1.1) |
+| Trip, six seeds | copy of the same deck at tt | -7.0 to -3.0 mV (mean -4.3, sigma 1.4) |
+| Standby current of the detector | same runs | 21.3 to 31.8 nA at ff_hot, 0.2 nA at tt |
+| RDY after an erase | kick block, tt, code 15 | 340 ns after KICK falls, plate 0.03 mV from VK |
+| RDY after power-up | kick block, VDD ramp over 10 us | 1.75 times the settling time of VREF at ff_hot, 8.6 times at tt (12.3 ms) |
+| Power-up, then a tamper edge at 50 ns | `pytest tests/test_modes.py -k power_up`, tt | one KICK, ERASE 39 ns, BUSY high to the end |
+| Second edge 16 ns after the first erase | `pytest tests/test_modes.py -k back_to_back`, tt | erases again (RAIL -0.130 V, plates not recharged), 256 cells at 1, BUSY falls 437 ns after the second edge |
+
+Design failures found on the way:
+
+- Boosting the regulator while RDY is low held VK at 1.206 V against VREF at
+  1.041 V at ff, 125 C, 1.32 V. The boost stays on KICK alone.
+- A 10 x 10 um replica charged twice as fast as the plates: RDY rose with the
+  plates 82 mV short (kick block, tt). Fix: the larger replica.
+- Turning the comparator off by pulling its output low kicked VK by -19 mV
+  through the pair's gates. Fix: the output and tail float once off.
+- A single-stage comparator could not reach a logic low with VK near VDD at
+  ff, 125 C, 1.32 V. Fix: a PMOS second stage.
+- The latch was left at its midpoint at ff, 125 C, drawing 14 to 35 uA, when
+  the set pulse ended as RDY rose. Fix: the set and the comparator end on RDY
+  delayed by two inverters and a 5 x 5 um MIM.
+- The operating point of settle.py found the latch at its metastable point
+  and the timer node at 0.684 V. Fix: settle.py writes the ready state of the
+  latch and timer into the .ic lines.
+- A bare timer node stopped a power-up run on 'timestep too small' as it
+  crossed the inverter at 50 mV/ms. Fix: the feedback PMOS.
+
+Still open: the detector alone draws up to 31.8 nA at ff_hot against 30 nA
+for reference, regulator and detector together; with rshunt = 1e12 the timer
+node cannot reach its threshold at ss_cold in simulation (leaker about
+0.06 pA against 0.45 pA of shunt), so a power-up there was not shown; the
+comparator does not trip with VK at 1.03 V and VDD at 1.08 V; accesses are
+blocked by ERASE, not by BUSY, so a write can land while BUSY is high.
+
+Each whole-macro run starts with VREF 58 to 74 mV below the level of its .ic
+lines at tt (0.716 to 0.735 V at the first time point against 0.790 V), on
+the macro before these changes as well (a 20 ns run of commit dcff83c): KICK,
+ERASE and the boost start part-way up from the uic state. Every macro figure
+that depends on the kick depth carries this.
