@@ -82,10 +82,11 @@ C {devices/lab_pin.sym} 2080 360 0 0 {name=l32 lab=DA}
 C {devices/lab_pin.sym} 2120 330 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 2120 360 0 1 {name=l34 lab=VDD}
 T {MLB: 0.5/10} 2040 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 360 0 0 {name=CPG model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 360 0 0 {name=CPG model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 330 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 2800 390 0 1 {name=l36 lab=PG}
-T {CPG: 5x5 um, dominant pole of the core loop on PG} 2740 420 0 0 0.2 0.2 {}
+T {CPG: 45x45 um, 3 pF, dominant pole of the core loop on PG; it
+also slows PG at start-up, so the core current overshoots less} 2740 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MTC l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l37 lab=TC}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l38 lab=NBI}
@@ -159,10 +160,10 @@ C {devices/lab_pin.sym} 20 1410 0 1 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l76 lab=VDD}
 T {MSP: 0.25/10, half a core branch holds Z high once the
 core runs} -60 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1440 0 0 {name=CS model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1440 0 0 {name=CS model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1410 0 1 {name=l77 lab=Z}
 C {devices/lab_pin.sym} 700 1470 0 1 {name=l78 lab=VSS}
-T {CS: 3x3 um, holds Z low while VDD rises} 640 1500 0 0 0.2 0.2 {}
+T {CS: 6x6 um, holds Z low while VDD rises} 640 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1440 0 0 {name=MSN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1410 0 1 {name=l79 lab=Z}
 C {devices/lab_pin.sym} 1380 1440 0 0 {name=l80 lab=VSS}
@@ -176,7 +177,7 @@ C {devices/lab_pin.sym} 2080 1440 0 0 {name=l84 lab=VSS}
 C {devices/lab_pin.sym} 2120 1470 0 1 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 2120 1440 0 1 {name=l86 lab=VSS}
 T {MSN2: 0.15/0.13} 2040 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1440 0 0 {name=MSU l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1440 0 0 {name=MSU l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1470 0 1 {name=l87 lab=EA}
 C {devices/lab_pin.sym} 2780 1440 0 0 {name=l88 lab=Z}
 C {devices/lab_pin.sym} 2820 1410 0 1 {name=l89 lab=VDD}
@@ -186,194 +187,215 @@ the amplifier pulls PG down. It acts on EA and not on PG
 because an NMOS on PG leaks tens of pA at ff, 125 C, which
 the amplifier reads as offset. Long: its own leakage into EA
 is a few pA once Z is high.} 2740 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l91 lab=N1}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l92 lab=VKS}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l93 lab=TL}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l94 lab=VSS}
-T {M1: 2/8, OTA input on VKS; long, so that the pair keeps
-the standby offset within 3 mV} -60 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1800 0 0 {name=M2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 1770 0 1 {name=l95 lab=Y}
-C {devices/lab_pin.sym} 680 1800 0 0 {name=l96 lab=VREF}
-C {devices/lab_pin.sym} 720 1830 0 1 {name=l97 lab=TL}
-C {devices/lab_pin.sym} 720 1800 0 1 {name=l98 lab=VSS}
-T {M2: 2/8} 640 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1800 0 0 {name=M3 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1830 0 1 {name=l99 lab=N1}
-C {devices/lab_pin.sym} 1380 1800 0 0 {name=l100 lab=N1}
-C {devices/lab_pin.sym} 1420 1770 0 1 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 1420 1800 0 1 {name=l102 lab=VDD}
-T {M3: 0.15/8, mirror: narrow, so that its Vsg stays above
-4 Ut at 125 C and N1 matches Y} 1340 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1800 0 0 {name=M4 l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1830 0 1 {name=l103 lab=Y}
-C {devices/lab_pin.sym} 2080 1800 0 0 {name=l104 lab=N1}
-C {devices/lab_pin.sym} 2120 1770 0 1 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} 2120 1800 0 1 {name=l106 lab=VDD}
-T {M4: 0.15/8} 2040 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MTS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1770 0 1 {name=l107 lab=TL}
-C {devices/lab_pin.sym} 2780 1800 0 0 {name=l108 lab=NBI}
-C {devices/lab_pin.sym} 2820 1830 0 1 {name=l109 lab=TSS}
-C {devices/lab_pin.sym} 2820 1800 0 1 {name=l110 lab=VSS}
-T {MTS, MTS2: 0.15/0.13 stacked, standby tail from NBI,
-about 0.3 nA at 27 C} 2740 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1800 0 0 {name=MTS2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3520 1770 0 1 {name=l111 lab=TSS}
-C {devices/lab_pin.sym} 3480 1800 0 0 {name=l112 lab=NBI}
-C {devices/lab_pin.sym} 3520 1830 0 1 {name=l113 lab=VSS}
-C {devices/lab_pin.sym} 3520 1800 0 1 {name=l114 lab=VSS}
-T {MTS2: 0.15/0.13} 3440 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1440 0 0 {name=MSB l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3520 1470 0 1 {name=l91 lab=NBI}
+C {devices/lab_pin.sym} 3480 1440 0 0 {name=l92 lab=Z}
+C {devices/lab_pin.sym} 3520 1410 0 1 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 3520 1440 0 1 {name=l94 lab=VDD}
+T {MSB: 0.15/10, start-up of the NMOS bias: the amplifier's
+tail is a copy of the core current, so without MSB the
+amplifier has no current to pull PG down with} 3440 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l95 lab=N1}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l96 lab=VKS}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l97 lab=TL}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l98 lab=VSS}
+T {M1: 2/2, OTA input on VKS; sized for the 7 uA boosted tail} -60 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1800 0 0 {name=M2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 1770 0 1 {name=l99 lab=Y}
+C {devices/lab_pin.sym} 680 1800 0 0 {name=l100 lab=VREF}
+C {devices/lab_pin.sym} 720 1830 0 1 {name=l101 lab=TL}
+C {devices/lab_pin.sym} 720 1800 0 1 {name=l102 lab=VSS}
+T {M2: 2/2} 640 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1800 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1830 0 1 {name=l103 lab=N1}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l104 lab=N1}
+C {devices/lab_pin.sym} 1420 1770 0 1 {name=l105 lab=VDD}
+C {devices/lab_pin.sym} 1420 1800 0 1 {name=l106 lab=VDD}
+T {M3: 2/2, mirror; carries 3.5 uA boosted within 0.8 V of Vsg} 1340 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1800 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1830 0 1 {name=l107 lab=Y}
+C {devices/lab_pin.sym} 2080 1800 0 0 {name=l108 lab=N1}
+C {devices/lab_pin.sym} 2120 1770 0 1 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 2120 1800 0 1 {name=l110 lab=VDD}
+T {M4: 2/2} 2040 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MTS l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1770 0 1 {name=l111 lab=TL}
+C {devices/lab_pin.sym} 2780 1800 0 0 {name=l112 lab=NBI}
+C {devices/lab_pin.sym} 2820 1830 0 1 {name=l113 lab=TSS}
+C {devices/lab_pin.sym} 2820 1800 0 1 {name=l114 lab=VSS}
+T {MTS, MTS2: 1.2/0.13 stacked, standby tail from NBI, one core
+branch (0.4 nA at 27 C): the OTA output pole must stay above
+the standby crossover, with VK as the dominant pole} 2740 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1800 0 0 {name=MTS2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3520 1770 0 1 {name=l115 lab=TSS}
+C {devices/lab_pin.sym} 3480 1800 0 0 {name=l116 lab=NBI}
+C {devices/lab_pin.sym} 3520 1830 0 1 {name=l117 lab=VSS}
+C {devices/lab_pin.sym} 3520 1800 0 1 {name=l118 lab=VSS}
+T {MTS2: 1.2/0.13} 3440 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MT l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2130 0 1 {name=l115 lab=TL}
-C {devices/lab_pin.sym} -20 2160 0 0 {name=l116 lab=BOOST}
-C {devices/lab_pin.sym} 20 2190 0 1 {name=l117 lab=TB}
-C {devices/lab_pin.sym} 20 2160 0 1 {name=l118 lab=VSS}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=l119 lab=TL}
+C {devices/lab_pin.sym} -20 2160 0 0 {name=l120 lab=BOOST}
+C {devices/lab_pin.sym} 20 2190 0 1 {name=l121 lab=TB}
+C {devices/lab_pin.sym} 20 2160 0 1 {name=l122 lab=VSS}
 T {MT: 0.3/4, tail of about 7 uA while boosted} -60 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 2160 0 0 {name=MTB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2130 0 1 {name=l119 lab=TB}
-C {devices/lab_pin.sym} 680 2160 0 0 {name=l120 lab=BOOST}
-C {devices/lab_pin.sym} 720 2190 0 1 {name=l121 lab=VSS}
-C {devices/lab_pin.sym} 720 2160 0 1 {name=l122 lab=VSS}
+C {devices/lab_pin.sym} 720 2130 0 1 {name=l123 lab=TB}
+C {devices/lab_pin.sym} 680 2160 0 0 {name=l124 lab=BOOST}
+C {devices/lab_pin.sym} 720 2190 0 1 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 720 2160 0 1 {name=l126 lab=VSS}
 T {MTB: 0.15/0.13, short switch under MT: the long MT alone
 leaks about 6 nA at ff, 125 C} 640 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2160 0 0 {name=MPS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2190 0 1 {name=l123 lab=VK}
-C {devices/lab_pin.sym} 1380 2160 0 0 {name=l124 lab=Y}
-C {devices/lab_pin.sym} 1420 2130 0 1 {name=l125 lab=VDD}
-C {devices/lab_pin.sym} 1420 2160 0 1 {name=l126 lab=VDD}
+C {devices/lab_pin.sym} 1420 2190 0 1 {name=l127 lab=VK}
+C {devices/lab_pin.sym} 1380 2160 0 0 {name=l128 lab=Y}
+C {devices/lab_pin.sym} 1420 2130 0 1 {name=l129 lab=VDD}
+C {devices/lab_pin.sym} 1420 2160 0 1 {name=l130 lab=VDD}
 T {MPS: 0.5/0.5, standby pass: supplies the plate-driver
 leakage and MBS} 1340 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2160 0 0 {name=MBS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 2130 0 1 {name=l127 lab=VK}
-C {devices/lab_pin.sym} 2080 2160 0 0 {name=l128 lab=NBI}
-C {devices/lab_pin.sym} 2120 2190 0 1 {name=l129 lab=BSS}
-C {devices/lab_pin.sym} 2120 2160 0 1 {name=l130 lab=VSS}
+C {devices/lab_pin.sym} 2120 2130 0 1 {name=l131 lab=VK}
+C {devices/lab_pin.sym} 2080 2160 0 0 {name=l132 lab=NBI}
+C {devices/lab_pin.sym} 2120 2190 0 1 {name=l133 lab=BSS}
+C {devices/lab_pin.sym} 2120 2160 0 1 {name=l134 lab=VSS}
 T {MBS, MBS2: 0.15/0.13 stacked, standby bleed of a fraction
 of a nA: the pass always sources, so VK cannot float up on
 the pass leakage at sf} 2040 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2160 0 0 {name=MBS2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2130 0 1 {name=l131 lab=BSS}
-C {devices/lab_pin.sym} 2780 2160 0 0 {name=l132 lab=NBI}
-C {devices/lab_pin.sym} 2820 2190 0 1 {name=l133 lab=VSS}
-C {devices/lab_pin.sym} 2820 2160 0 1 {name=l134 lab=VSS}
+C {devices/lab_pin.sym} 2820 2130 0 1 {name=l135 lab=BSS}
+C {devices/lab_pin.sym} 2780 2160 0 0 {name=l136 lab=NBI}
+C {devices/lab_pin.sym} 2820 2190 0 1 {name=l137 lab=VSS}
+C {devices/lab_pin.sym} 2820 2160 0 1 {name=l138 lab=VSS}
 T {MBS2: 0.15/0.13} 2740 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2520 0 0 {name=MS1 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2550 0 1 {name=l135 lab=PS1}
-C {devices/lab_pin.sym} -20 2520 0 0 {name=l136 lab=BOOSTN}
-C {devices/lab_pin.sym} 20 2490 0 1 {name=l137 lab=VDD}
-C {devices/lab_pin.sym} 20 2520 0 1 {name=l138 lab=VDD}
+C {devices/lab_pin.sym} 20 2550 0 1 {name=l139 lab=PS1}
+C {devices/lab_pin.sym} -20 2520 0 0 {name=l140 lab=BOOSTN}
+C {devices/lab_pin.sym} 20 2490 0 1 {name=l141 lab=VDD}
+C {devices/lab_pin.sym} 20 2520 0 1 {name=l142 lab=VDD}
 T {MS1: 12/0.3, boosted pass enable, two in series with MP;
 0.3 um long for a third of the leakage of 0.13 um} -60 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 2520 0 0 {name=MS2 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2550 0 1 {name=l139 lab=PS}
-C {devices/lab_pin.sym} 680 2520 0 0 {name=l140 lab=BOOSTN}
-C {devices/lab_pin.sym} 720 2490 0 1 {name=l141 lab=PS1}
-C {devices/lab_pin.sym} 720 2520 0 1 {name=l142 lab=VDD}
+C {devices/lab_pin.sym} 720 2550 0 1 {name=l143 lab=PS}
+C {devices/lab_pin.sym} 680 2520 0 0 {name=l144 lab=BOOSTN}
+C {devices/lab_pin.sym} 720 2490 0 1 {name=l145 lab=PS1}
+C {devices/lab_pin.sym} 720 2520 0 1 {name=l146 lab=VDD}
 T {MS2: 12/0.3} 640 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2520 0 0 {name=MPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2490 0 1 {name=l143 lab=PS}
-C {devices/lab_pin.sym} 1380 2520 0 0 {name=l144 lab=BOOSTN}
-C {devices/lab_pin.sym} 1420 2550 0 1 {name=l145 lab=VSS}
-C {devices/lab_pin.sym} 1420 2520 0 1 {name=l146 lab=VSS}
+C {devices/lab_pin.sym} 1420 2490 0 1 {name=l147 lab=PS}
+C {devices/lab_pin.sym} 1380 2520 0 0 {name=l148 lab=BOOSTN}
+C {devices/lab_pin.sym} 1420 2550 0 1 {name=l149 lab=VSS}
+C {devices/lab_pin.sym} 1420 2520 0 1 {name=l150 lab=VSS}
 T {MPD: 0.3/0.13, holds PS at VSS in standby: the leakage
 of MS1, MS2 goes to VSS, not into VK, which would float up
 above VREF at sf, 125 C} 1340 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2520 0 0 {name=MP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 2550 0 1 {name=l147 lab=VK}
-C {devices/lab_pin.sym} 2080 2520 0 0 {name=l148 lab=Y}
-C {devices/lab_pin.sym} 2120 2490 0 1 {name=l149 lab=PS}
-C {devices/lab_pin.sym} 2120 2520 0 1 {name=l150 lab=VDD}
+C {devices/lab_pin.sym} 2120 2550 0 1 {name=l151 lab=VK}
+C {devices/lab_pin.sym} 2080 2520 0 0 {name=l152 lab=Y}
+C {devices/lab_pin.sym} 2120 2490 0 1 {name=l153 lab=PS}
+C {devices/lab_pin.sym} 2120 2520 0 1 {name=l154 lab=VDD}
 T {MP: 6/0.13, pass: 0.3 mA of plate current at 1.08 V} 2040 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2520 0 0 {name=MBL l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2490 0 1 {name=l151 lab=VK}
-C {devices/lab_pin.sym} 2780 2520 0 0 {name=l152 lab=BOOST}
-C {devices/lab_pin.sym} 2820 2550 0 1 {name=l153 lab=BLB}
-C {devices/lab_pin.sym} 2820 2520 0 1 {name=l154 lab=VSS}
+C {devices/lab_pin.sym} 2820 2490 0 1 {name=l155 lab=VK}
+C {devices/lab_pin.sym} 2780 2520 0 0 {name=l156 lab=BOOST}
+C {devices/lab_pin.sym} 2820 2550 0 1 {name=l157 lab=BLB}
+C {devices/lab_pin.sym} 2820 2520 0 1 {name=l158 lab=VSS}
 T {MBL: 0.15/4, bleed of about 2 uA: the pass always has gm} 2740 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 2520 0 0 {name=MBLB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3520 2490 0 1 {name=l155 lab=BLB}
-C {devices/lab_pin.sym} 3480 2520 0 0 {name=l156 lab=BOOST}
-C {devices/lab_pin.sym} 3520 2550 0 1 {name=l157 lab=VSS}
-C {devices/lab_pin.sym} 3520 2520 0 1 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 3520 2490 0 1 {name=l159 lab=BLB}
+C {devices/lab_pin.sym} 3480 2520 0 0 {name=l160 lab=BOOST}
+C {devices/lab_pin.sym} 3520 2550 0 1 {name=l161 lab=VSS}
+C {devices/lab_pin.sym} 3520 2520 0 1 {name=l162 lab=VSS}
 T {MBLB: 0.15/0.13, short switch under MBL, as MTB} 3440 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 2520 0 0 {name=CC model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4200 2490 0 1 {name=l159 lab=VK}
-C {devices/lab_pin.sym} 4200 2550 0 1 {name=l160 lab=Y}
-T {CC: 8x8 um, Miller compensation} 4140 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4900 2520 0 0 {name=CDEC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4900 2490 0 1 {name=l161 lab=VK}
-C {devices/lab_pin.sym} 4900 2550 0 1 {name=l162 lab=VSS}
-T {CDEC: 18x18 um, VK decoupling} 4840 2580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4200 2490 0 1 {name=l163 lab=VK}
+C {devices/lab_pin.sym} 4200 2550 0 1 {name=l164 lab=YC}
+T {CC: 8x8 um, Miller compensation of the boosted loop only:
+in standby its zero (gm of a nA pass over CC) falls below
+the crossover} 4140 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 2520 0 0 {name=MCCN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4920 2490 0 1 {name=l165 lab=YC}
+C {devices/lab_pin.sym} 4880 2520 0 0 {name=l166 lab=BOOST}
+C {devices/lab_pin.sym} 4920 2550 0 1 {name=l167 lab=Y}
+C {devices/lab_pin.sym} 4920 2520 0 1 {name=l168 lab=VSS}
+T {MCCN, MCCP: 0.3/0.13, switch CC onto Y while boosted} 4840 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2520 0 0 {name=MCCP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5620 2550 0 1 {name=l169 lab=YC}
+C {devices/lab_pin.sym} 5580 2520 0 0 {name=l170 lab=BOOSTN}
+C {devices/lab_pin.sym} 5620 2490 0 1 {name=l171 lab=Y}
+C {devices/lab_pin.sym} 5620 2520 0 1 {name=l172 lab=VDD}
+T {MCCP: 0.3/0.13} 5540 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6300 2520 0 0 {name=CDEC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 6300 2490 0 1 {name=l173 lab=VK}
+C {devices/lab_pin.sym} 6300 2550 0 1 {name=l174 lab=VSS}
+T {CDEC: 18x18 um, VK decoupling} 6240 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MKN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2850 0 1 {name=l163 lab=X}
-C {devices/lab_pin.sym} -20 2880 0 0 {name=l164 lab=KICK}
-C {devices/lab_pin.sym} 20 2910 0 1 {name=l165 lab=XS}
-C {devices/lab_pin.sym} 20 2880 0 1 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} 20 2850 0 1 {name=l175 lab=X}
+C {devices/lab_pin.sym} -20 2880 0 0 {name=l176 lab=KICK}
+C {devices/lab_pin.sym} 20 2910 0 1 {name=l177 lab=XS}
+C {devices/lab_pin.sym} 20 2880 0 1 {name=l178 lab=VSS}
 T {MKN, MKN2: 0.15/0.13 stacked: one 0.5 um device would leak
 3 nA at ff, 125 C} -60 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 2880 0 0 {name=MKN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 2850 0 1 {name=l167 lab=XS}
-C {devices/lab_pin.sym} 680 2880 0 0 {name=l168 lab=KICK}
-C {devices/lab_pin.sym} 720 2910 0 1 {name=l169 lab=VSS}
-C {devices/lab_pin.sym} 720 2880 0 1 {name=l170 lab=VSS}
+C {devices/lab_pin.sym} 720 2850 0 1 {name=l179 lab=XS}
+C {devices/lab_pin.sym} 680 2880 0 0 {name=l180 lab=KICK}
+C {devices/lab_pin.sym} 720 2910 0 1 {name=l181 lab=VSS}
+C {devices/lab_pin.sym} 720 2880 0 1 {name=l182 lab=VSS}
 T {MKN2: 0.15/0.13} 640 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2880 0 0 {name=MKP l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2910 0 1 {name=l171 lab=X}
-C {devices/lab_pin.sym} 1380 2880 0 0 {name=l172 lab=KICK}
-C {devices/lab_pin.sym} 1420 2850 0 1 {name=l173 lab=VDD}
-C {devices/lab_pin.sym} 1420 2880 0 1 {name=l174 lab=VDD}
+C {devices/lab_pin.sym} 1420 2910 0 1 {name=l183 lab=X}
+C {devices/lab_pin.sym} 1380 2880 0 0 {name=l184 lab=KICK}
+C {devices/lab_pin.sym} 1420 2850 0 1 {name=l185 lab=VDD}
+C {devices/lab_pin.sym} 1420 2880 0 1 {name=l186 lab=VDD}
 T {MKP: 0.15/8, weak: X rises slowly after KICK falls} 1340 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 2880 0 0 {name=CST model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 2850 0 1 {name=l175 lab=X}
-C {devices/lab_pin.sym} 2100 2910 0 1 {name=l176 lab=VSS}
+C {devices/lab_pin.sym} 2100 2850 0 1 {name=l187 lab=X}
+C {devices/lab_pin.sym} 2100 2910 0 1 {name=l188 lab=VSS}
 T {CST: 16x16 um, stretch timing} 2040 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2880 0 0 {name=MXP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2910 0 1 {name=l177 lab=BN0}
-C {devices/lab_pin.sym} 2780 2880 0 0 {name=l178 lab=X}
-C {devices/lab_pin.sym} 2820 2850 0 1 {name=l179 lab=VDD}
-C {devices/lab_pin.sym} 2820 2880 0 1 {name=l180 lab=VDD}
+C {devices/lab_pin.sym} 2820 2910 0 1 {name=l189 lab=BN0}
+C {devices/lab_pin.sym} 2780 2880 0 0 {name=l190 lab=X}
+C {devices/lab_pin.sym} 2820 2850 0 1 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} 2820 2880 0 1 {name=l192 lab=VDD}
 T {MXP: 0.15/0.5, long: small crowbar on the slow X ramp} 2740 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 2880 0 0 {name=MXN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3520 2850 0 1 {name=l181 lab=BN0}
-C {devices/lab_pin.sym} 3480 2880 0 0 {name=l182 lab=X}
-C {devices/lab_pin.sym} 3520 2910 0 1 {name=l183 lab=VSS}
-C {devices/lab_pin.sym} 3520 2880 0 1 {name=l184 lab=VSS}
+C {devices/lab_pin.sym} 3520 2850 0 1 {name=l193 lab=BN0}
+C {devices/lab_pin.sym} 3480 2880 0 0 {name=l194 lab=X}
+C {devices/lab_pin.sym} 3520 2910 0 1 {name=l195 lab=VSS}
+C {devices/lab_pin.sym} 3520 2880 0 1 {name=l196 lab=VSS}
 T {MXN: 0.15/0.5} 3440 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3240 0 0 {name=MBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 3270 0 1 {name=l185 lab=BOOSTN}
-C {devices/lab_pin.sym} -20 3240 0 0 {name=l186 lab=BN0}
-C {devices/lab_pin.sym} 20 3210 0 1 {name=l187 lab=VDD}
-C {devices/lab_pin.sym} 20 3240 0 1 {name=l188 lab=VDD}
+C {devices/lab_pin.sym} 20 3270 0 1 {name=l197 lab=BOOSTN}
+C {devices/lab_pin.sym} -20 3240 0 0 {name=l198 lab=BN0}
+C {devices/lab_pin.sym} 20 3210 0 1 {name=l199 lab=VDD}
+C {devices/lab_pin.sym} 20 3240 0 1 {name=l200 lab=VDD}
 T {MBP: 1/0.13} -60 3300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 3240 0 0 {name=MBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 3210 0 1 {name=l189 lab=BOOSTN}
-C {devices/lab_pin.sym} 680 3240 0 0 {name=l190 lab=BN0}
-C {devices/lab_pin.sym} 720 3270 0 1 {name=l191 lab=BNS}
-C {devices/lab_pin.sym} 720 3240 0 1 {name=l192 lab=VSS}
+C {devices/lab_pin.sym} 720 3210 0 1 {name=l201 lab=BOOSTN}
+C {devices/lab_pin.sym} 680 3240 0 0 {name=l202 lab=BN0}
+C {devices/lab_pin.sym} 720 3270 0 1 {name=l203 lab=BNS}
+C {devices/lab_pin.sym} 720 3240 0 1 {name=l204 lab=VSS}
 T {MBN, MBN2: 0.3/0.13 stacked, off in standby} 640 3300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3240 0 0 {name=MBN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 3210 0 1 {name=l193 lab=BNS}
-C {devices/lab_pin.sym} 1380 3240 0 0 {name=l194 lab=BN0}
-C {devices/lab_pin.sym} 1420 3270 0 1 {name=l195 lab=VSS}
-C {devices/lab_pin.sym} 1420 3240 0 1 {name=l196 lab=VSS}
+C {devices/lab_pin.sym} 1420 3210 0 1 {name=l205 lab=BNS}
+C {devices/lab_pin.sym} 1380 3240 0 0 {name=l206 lab=BN0}
+C {devices/lab_pin.sym} 1420 3270 0 1 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 1420 3240 0 1 {name=l208 lab=VSS}
 T {MBN2: 0.3/0.13} 1340 3300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3240 0 0 {name=MCP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 3270 0 1 {name=l197 lab=BOOST}
-C {devices/lab_pin.sym} 2080 3240 0 0 {name=l198 lab=BOOSTN}
-C {devices/lab_pin.sym} 2120 3210 0 1 {name=l199 lab=CPS}
-C {devices/lab_pin.sym} 2120 3240 0 1 {name=l200 lab=VDD}
+C {devices/lab_pin.sym} 2120 3270 0 1 {name=l209 lab=BOOST}
+C {devices/lab_pin.sym} 2080 3240 0 0 {name=l210 lab=BOOSTN}
+C {devices/lab_pin.sym} 2120 3210 0 1 {name=l211 lab=CPS}
+C {devices/lab_pin.sym} 2120 3240 0 1 {name=l212 lab=VDD}
 T {MCP, MCP2: 0.15/0.13 stacked, off in standby} 2040 3300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3240 0 0 {name=MCP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 3270 0 1 {name=l201 lab=CPS}
-C {devices/lab_pin.sym} 2780 3240 0 0 {name=l202 lab=BOOSTN}
-C {devices/lab_pin.sym} 2820 3210 0 1 {name=l203 lab=VDD}
-C {devices/lab_pin.sym} 2820 3240 0 1 {name=l204 lab=VDD}
+C {devices/lab_pin.sym} 2820 3270 0 1 {name=l213 lab=CPS}
+C {devices/lab_pin.sym} 2780 3240 0 0 {name=l214 lab=BOOSTN}
+C {devices/lab_pin.sym} 2820 3210 0 1 {name=l215 lab=VDD}
+C {devices/lab_pin.sym} 2820 3240 0 1 {name=l216 lab=VDD}
 T {MCP2: 0.15/0.13} 2740 3300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 3240 0 0 {name=MCN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3520 3210 0 1 {name=l205 lab=BOOST}
-C {devices/lab_pin.sym} 3480 3240 0 0 {name=l206 lab=BOOSTN}
-C {devices/lab_pin.sym} 3520 3270 0 1 {name=l207 lab=VSS}
-C {devices/lab_pin.sym} 3520 3240 0 1 {name=l208 lab=VSS}
+C {devices/lab_pin.sym} 3520 3210 0 1 {name=l217 lab=BOOST}
+C {devices/lab_pin.sym} 3480 3240 0 0 {name=l218 lab=BOOSTN}
+C {devices/lab_pin.sym} 3520 3270 0 1 {name=l219 lab=VSS}
+C {devices/lab_pin.sym} 3520 3240 0 1 {name=l220 lab=VSS}
 T {MCN: 0.5/0.13} 3440 3300 0 0 0.2 0.2 {}

@@ -1,0 +1,69 @@
+vkstart: power-up of the plate reference and VK from VDD at 0 V
+* ==============================================================================
+* vkstart.sp           start-up of the kick block
+* ==============================================================================
+* VDD ramps from 0 V to the corner's supply in 100 us through 10 ohm of supply
+* source resistance and holds for 4 ms; the pins are held low through 200 ohm.
+* The settled level is the mean of the last 200 us. start_us is the last time
+* VREF or VK crossed the edge of its 2 % band about that level. started is 1
+* when both settled by 3 ms, stay in their band over the last 1 ms, lie above
+* 0.5 V (the zero-current state would settle too) and VK is within 2 % of VREF.
+.include $ROOT/spice/kick.spice
+
+* ---- supply and pins ------------------------------------------------------------
+vsup sup 0 pwl(0 0 100u {vdd})
+rsup sup vdd 10
+vkick skick 0 0
+rkick skick kick 200
+vhold shold 0 0
+rhold shold holdoff 200
+vcode scode 0 0
+rcode scode code 200
+
+xk kick holdoff code code code code rail vdd 0 kick
+
+.control
+set num_threads=1
+save v(xk.vref) v(xk.vk) v(vdd)
+tran 100n 4m 0 2u
+
+* ---- settled levels and bands
+meas tran vref_end avg v(xk.vref) from=3.8m to=4m
+meas tran vk_end avg v(xk.vk) from=3.8m to=4m
+meas tran vref_lo min v(xk.vref) from=3m to=4m
+meas tran vref_hi max v(xk.vref) from=3m to=4m
+meas tran vk_lo min v(xk.vk) from=3m to=4m
+meas tran vk_hi max v(xk.vk) from=3m to=4m
+let rlo = 0.98*vref_end
+let rhi = 1.02*vref_end
+let klo = 0.98*vk_end
+let khi = 1.02*vk_end
+
+* ---- last time either left its band
+let t_settle = 0
+let vr = v(xk.vref)
+let vkk = v(xk.vk)
+let tt = time
+let n = length(tt)
+let k = 1
+while k lt n
+  if (vr[k] - rlo)*(vr[k-1] - rlo) lt 0 | (vr[k] - rhi)*(vr[k-1] - rhi) lt 0 | (vkk[k] - klo)*(vkk[k-1] - klo) lt 0 | (vkk[k] - khi)*(vkk[k-1] - khi) lt 0
+    let t_settle = tt[k]
+  end
+  let k = k + 1
+end
+let start_us = t_settle*1e6
+
+* ---- verdict
+let started = 0
+let inband = (vref_lo gt rlo) & (vref_hi lt rhi) & (vk_lo gt klo) & (vk_hi lt khi)
+let level = (vref_end gt 0.5) & (vk_end gt 0.5) & (abs(vk_end - vref_end) lt 0.02*vref_end)
+if inband & level & (start_us lt 3000)
+  let started = 1
+end
+echo "vref_settled_v = $&vref_end"
+echo "vk_settled_v = $&vk_end"
+echo "start_us = $&start_us"
+echo "started = $&started"
+.endc
+.end
