@@ -10,6 +10,10 @@ vkstart: power-up of the plate reference and VK from VDD at 0 V
 * 0.5 V (the zero-current state would settle too) and VK is within 2 % of VREF.
 .include $ROOT/spice/kick.spice
 
+* reltol 1e-4: with the default the cold ramps stop on a too small timestep near
+* 0.6 V of supply
+.option reltol=1e-4
+
 * ---- supply and pins ------------------------------------------------------------
 vsup sup 0 pwl(0 0 100u {vdd})
 rsup sup vdd 10
