@@ -161,7 +161,14 @@ A block bench (`make block B=kick_vref*`) takes about 3 s.
    puts about 0.6 pF at RB behind 80 Mohm (a pole near 3 kHz) against the
    amplifier's pole on PG. Fix: CPG 45x45 um (3 pF). Run: vkstart at tt
    before and after the change.
-8. **VK is left high after power-up** (section 2.5). Open.
+8. **VK is left high after power-up** (section 2.5). With CPG at 3 pF the
+   amplifier slews PG at nA, so the core current overshoots (RB reaches
+   1.05 V 200 us into the tt run), VREF rises to 1.19 V and the regulator
+   charges VK to about 1.08 V, which only the bank's leakage can discharge.
+   A try with 1 pF across R1 and CPG back at 5x5 um made VREF oscillate
+   between 0.52 and 1.20 V (vkstart, tt) and was reverted. Open: the core
+   needs compensation that does not slow its start-up, and the regulator a
+   sink or a start-up hold on VK.
 9. **The block benches' .op lands on wrong states** at ff, 1.32 V, -40 C
    (VREF 0.449 V, 85 nA, Z at 0.81 V with MSU and MSB half on) and at tt,
    1.32 V, 0 C. A transient started from the ff state reaches VREF 0.778 V in
