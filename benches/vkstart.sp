@@ -2,21 +2,26 @@ vkstart: power-up of the plate reference and VK from VDD at 0 V
 * ==============================================================================
 * vkstart.sp           start-up of the kick block
 * ==============================================================================
-* VDD ramps from 0 V to the corner's supply in 100 us through 10 ohm of supply
-* source resistance and holds for 4 ms; the pins are held low through 200 ohm.
+* VDD ramps from 0 V to the corner's supply from 1 us to 101 us through 10 ohm
+* of supply source resistance and holds to 4 ms; the pins are held low through
+* 200 ohm.
 * The settled level is the mean of the last 200 us. start_us is the last time
 * VREF or VK crossed the edge of its 2 % band about that level. started is 1
 * when both settled by 3 ms, stay in their band over the last 1 ms, lie above
 * 0.5 V (the zero-current state would settle too) and VK is within 2 % of VREF.
 .include $ROOT/spice/kick.spice
 
-* reltol 1e-4: with the default the cold ramps stop on a too small timestep near
-* 0.6 V of supply
-.option reltol=1e-4
+* reltol 1e-4 and abstol 1e-13: the core and the OTA run on 1-5 nA, so the
+* default abstol of 1 pA is a large part of a branch current. With the defaults
+* the cold ramps stopped on a too small timestep near 0.45 V of supply (tt, ss
+* and fs), and the spot they stopped at moved with any change of the deck.
+.option reltol=1e-4 abstol=1e-13 chgtol=1e-16
 
 * ---- supply and pins ------------------------------------------------------------
-vsup sup 0 pwl(0 0 100u {vdd})
+* supply node with the macro's own decoupling
+vsup sup 0 pwl(0 0 1u 0 101u {vdd})
 rsup sup vdd 10
+csup vdd 0 100p
 vkick skick 0 0
 rkick skick kick 200
 vhold shold 0 0

@@ -399,3 +399,60 @@ C {devices/lab_pin.sym} 3480 3240 0 0 {name=l218 lab=BOOSTN}
 C {devices/lab_pin.sym} 3520 3270 0 1 {name=l219 lab=VSS}
 C {devices/lab_pin.sym} 3520 3240 0 1 {name=l220 lab=VSS}
 T {MCN: 0.5/0.13} 3440 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MDP l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=l301 lab=SG}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l302 lab=N1}
+C {devices/lab_pin.sym} 20 3570 0 1 {name=l303 lab=VDD}
+C {devices/lab_pin.sym} 20 3600 0 1 {name=l304 lab=VDD}
+T {MDP: 1.5/2, copies 3/4 of the sense side current I(M1) onto SG} -60 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 3600 0 0 {name=MDN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 3570 0 1 {name=l305 lab=SG}
+C {devices/lab_pin.sym} 680 3600 0 0 {name=l306 lab=NBI}
+C {devices/lab_pin.sym} 720 3630 0 1 {name=l307 lab=SGS}
+C {devices/lab_pin.sym} 720 3600 0 1 {name=l308 lab=VSS}
+T {MDN, MDN2, MDN3: 1.2/0.13, three in series against the two of
+MTS, half the standby tail (0.51 at tt, 0.48 at ff, 125 C). With MDP
+SG rises once I(M1) passes 2/3 of the tail, about 1 nUt above VREF, so
+the sink stays off in regulation. Narrower copies of NBI left SG high
+at ss, -40 C: the tail copy MTS has another width and Vds} 640 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3600 0 0 {name=MDN2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3570 0 1 {name=l309 lab=SGS}
+C {devices/lab_pin.sym} 1380 3600 0 0 {name=l310 lab=NBI}
+C {devices/lab_pin.sym} 1420 3630 0 1 {name=l311 lab=SGT}
+C {devices/lab_pin.sym} 1420 3600 0 1 {name=l312 lab=VSS}
+T {MDN2: 1.2/0.13} 1340 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3600 0 0 {name=MDB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 3570 0 1 {name=l313 lab=SG}
+C {devices/lab_pin.sym} 2080 3600 0 0 {name=l314 lab=BOOST}
+C {devices/lab_pin.sym} 2120 3630 0 1 {name=l315 lab=VSS}
+C {devices/lab_pin.sym} 2120 3600 0 1 {name=l316 lab=VSS}
+T {MDB: 0.15/0.13, holds the sink off while boosted, when the tail is
+far above the MDN copy} 2040 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3600 0 0 {name=MSK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 3570 0 1 {name=l317 lab=VK}
+C {devices/lab_pin.sym} 2780 3600 0 0 {name=l318 lab=SG}
+C {devices/lab_pin.sym} 2820 3630 0 1 {name=l319 lab=SKS}
+C {devices/lab_pin.sym} 2820 3600 0 1 {name=l320 lab=VSS}
+T {MSK: 0.3/0.13, sink on VK while VK is above VREF. The regulator
+only sources, and cold the bank leaks pA, so without it VK keeps the
+power-up overshoot of VREF} 2740 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 3600 0 0 {name=MSL l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3520 3570 0 1 {name=l321 lab=SKS}
+C {devices/lab_pin.sym} 3480 3600 0 0 {name=l322 lab=NBI}
+C {devices/lab_pin.sym} 3520 3630 0 1 {name=l323 lab=SLS}
+C {devices/lab_pin.sym} 3520 3600 0 1 {name=l324 lab=VSS}
+T {MSL, MSL2: 4.8/0.13 stacked, limit the sink to 8 NBI copies. The
+pass must always outrun it: a sink stronger than the pass bottoms Y at
+TL, M2 drops out and I(M1) then holds SG high (seen at sf, -40 C)} 3440 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 3600 0 0 {name=MSL2 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4220 3570 0 1 {name=l325 lab=SLS}
+C {devices/lab_pin.sym} 4180 3600 0 0 {name=l326 lab=NBI}
+C {devices/lab_pin.sym} 4220 3630 0 1 {name=l327 lab=VSS}
+C {devices/lab_pin.sym} 4220 3600 0 1 {name=l328 lab=VSS}
+T {MSL2: 4.8/0.13} 4140 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 3600 0 0 {name=MDN3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4920 3570 0 1 {name=l329 lab=SGT}
+C {devices/lab_pin.sym} 4880 3600 0 0 {name=l330 lab=NBI}
+C {devices/lab_pin.sym} 4920 3630 0 1 {name=l331 lab=VSS}
+C {devices/lab_pin.sym} 4920 3600 0 1 {name=l332 lab=VSS}
+T {MDN3: 1.2/0.13} 4840 3660 0 0 0.2 0.2 {}
