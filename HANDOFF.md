@@ -106,9 +106,11 @@ ff_hot the pass carries the bank's 47 nA of leakage, so its gm is about
 OTA's output pole (about 2 kHz at a 5 nA tail). A scratch run with CDEC at
 40x40 um (about five times the area) gave 19.0 deg: VK is dominated by the
 bank, so decoupling does not separate the poles. The margin needs the OTA's
-output pole above the crossover at ff_hot only, for example a tail that
-follows the pass current (adaptive bias) or a lower standby gain hot; neither
-was tried.
+output pole above the crossover at ff_hot only. A second scratch run with an
+off PMOS (1/0.13, gate at VDD) from Y to N1, whose leakage sets the output
+conductance hot only, gave 50.3 deg at ff_hot and 54.3 deg at tt, but its DC
+current pulled VK at ff_hot down to 0.570 V (-9 %), so it was not kept. A tail
+that follows the pass current (adaptive bias) was not tried.
 
 ### 2.5 Start-up
 
