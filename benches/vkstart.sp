@@ -29,7 +29,7 @@ rhold shold holdoff 200
 vcode scode 0 0
 rcode scode code 200
 
-xk kick holdoff code code code code rail vdd 0 kick
+xk kick holdoff code code code code rail rdy vdd 0 kick
 
 .control
 set num_threads=1
