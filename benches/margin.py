@@ -23,7 +23,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import spicerun  # noqa: E402
+from benches import settle, spicerun  # noqa: E402
 from meas import crossing  # noqa: E402
 
 TRIM_TEMP, TRIM_VDD = 27.0, 1.08
@@ -53,18 +53,19 @@ rkick kk kick 200
 rtrim tt trim 200
 xkick kick holdoff trim trim trim trim rail rdy vdd 0 kick
 .ic v(xkick.xready.q)={{vdd}} v(xkick.xready.qb)=0 v(xkick.xready.tm)={{vdd}}
+{nodeset}
 xwell kick erase nwe vdd 0 welldrv
 crail rail 0 {rail_load}
 cwell nwe 0 {well_load}
 .control
 set num_threads=1
-save v(rail) v(nwe)
+save v(rail) v(nwe) v(xkick.vk) v(xkick.vref)
 tran 0.05n {stop} 0 0.2n
-wrdata {name}_c0.txt v(rail) v(nwe)
+wrdata {name}_c0.txt v(rail) v(nwe) v(xkick.vk) v(xkick.vref)
 alterparam code_bit=1
 reset
 tran 0.05n {stop} 0 0.2n
-wrdata {name}_c15.txt v(rail) v(nwe)
+wrdata {name}_c15.txt v(rail) v(nwe) v(xkick.vk) v(xkick.vref)
 .endc
 .end
 """
@@ -108,7 +109,10 @@ def nominal_cell():
 def drivers(temp, vdd, tag):
     """RAIL and NWE of the kick and well drivers at codes 0 and 15: two (time, rail, nwe)."""
     name = "drivers_{}".format(tag)
-    deck = DRIVERS.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(),
+    # the plate reference's core has a second operating point: the .op is led to the settled one
+    nodeset = settle.kick_nodeset("xkick", 15, temp, vdd, name=name + "_settle")
+    nodeset = "\n".join(line for line in nodeset.splitlines() if ".xready." not in line)
+    deck = DRIVERS.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(), nodeset=nodeset,
                           root=spicerun.ROOT, erase=ERASE_AT, erase_up=ERASE_AT + 0.1e-9,
                           kick=KICK_AT, kick_up=KICK_AT + 0.1e-9, hold_end=HOLD_END,
                           hold_down=HOLD_END + 0.1e-9, kick_end=KICK_END, kick_down=KICK_END + 0.1e-9,
@@ -117,7 +121,10 @@ def drivers(temp, vdd, tag):
     runs = []
     for code in (0, 15):
         path = os.path.join(spicerun.folder(), "{}_c{}.txt".format(name, code))
-        time, v = crossing.read_wrdata(path, ["rail", "nwe"])
+        time, v = crossing.read_wrdata(path, ["rail", "nwe", "vk", "vref"])
+        if not settle.settled({"vk": v["vk"][0], "vref": v["vref"][0]}):
+            raise spicerun.SimulationError("{}: the plate level did not start settled (code {}): VREF {:.4f} V, "
+                                           "VK {:.4f} V".format(name, code, v["vref"][0], v["vk"][0]))
         runs.append((time, v["rail"], v["nwe"]))
     return runs
 

@@ -107,7 +107,7 @@ def test_tamper_glitch_gives_whole_erase(bench):
     seq.tamper(seq.time, width=1e-9)
     seq.wait(70e-9)
     time, v = bench(seq, seq.time, vectors=CELLS)
-    assert release(time, v, VDD) - edge(time, v, VDD) > 25e-9
+    assert erase_end(time, v, VDD) - edge(time, v, VDD) > 25e-9
     assert ones(v, VDD) == 256
 
 
@@ -120,7 +120,7 @@ def test_second_edge_during_erase_extends_it(bench):
     seq.wait(90e-9)
     time, v = bench(seq, seq.time, vectors=CELLS)
     second = crossing.first_crossing(time, v["tamper"], 0.5 * VDD, after=first + 10e-9)
-    assert release(time, v, VDD, after=second) - second > 25e-9
+    assert erase_end(time, v, VDD, after=second) - second > 25e-9
     assert ones(v, VDD) == 256
     assert well_bias(time, v, VDD) <= 0.4
 

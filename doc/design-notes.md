@@ -777,3 +777,105 @@ lines at tt (0.716 to 0.735 V at the first time point against 0.790 V), on
 the macro before these changes as well (a 20 ns run of commit dcff83c): KICK,
 ERASE and the boost start part-way up from the uic state. Every macro figure
 that depends on the kick depth carries this.
+
+## 18. The junction plate reference
+
+The plate level now comes from the p+/n-well junction of sg13_lv_pmos, whose
+current carries no process corner in the kit's model (only its capacitances
+do). A junction pair (four and sixteen minimum devices) sets Ut ln 4 across
+R1 (rhigh 0.5/26000, about 80 Mohm), held there by a small NMOS-input
+amplifier. Three copies of that current feed R2 (rhigh 0.5/17811) and a
+third junction, so VREF = VEB + 3 I R2. R1 and R2 are the same material, so
+the resistor corner moves VREF only through ln I. An off PMOS adds its reverse
+junction leakage to the core above about 60 C, where the junction voltage
+falls fastest. The vertical PNP that each forward-biased junction forms with
+the substrate is not in the model; the schematic says so beside the devices.
+The regulator keeps its OTA and boosted pass, with a standby tail copied from
+the core, the Miller capacitor switched in only while boosted, and a sink on
+VK that acts while VK is above VREF.
+
+The plate level at the macro's settled state (settle.py at each corner,
+schematic, 2026-12-24) is given in the table below, against the target of
+0.750 V at -40 C, 0.700 V at 27 C and 0.627 V at 125 C. Over process the
+block benches (`make block B=kick_vref`, `_ss`, `_ff`, `_sf`, `_fs`) put VK
+within +0.2 to +2.5 % of the target at -40 and 27 C and 1.7 to 4.6 % under
+it at 125 C, with a spread of 11 mV or less at one temperature and supply.
+
+| Corner | VK (V) | VREF (V) | Error of VK |
+|---|---|---|---|
+| tt | 0.7105 | 0.7104 | +1.5 % |
+| ss_cold | 0.7547 | 0.7542 | +0.6 % |
+| ff_hot | 0.6159 | 0.6267 | -1.8 % |
+| sf_cold | 0.7555 | 0.7545 | +0.7 % |
+| fs_cold | 0.7641 | 0.7641 | +1.9 % |
+
+The loop and start-up benches (`signoff sim signoff/gopzero.toml vkloop
+--corner C`, the same for vkstart, schematic, 2026-12-24) gave the figures in
+the table below. The loop is broken at the OTA's sense input VKS with the bank
+(kick_bank) as load. The start-up ramps VDD from 0 V over 100 us through
+10 ohm and runs 4 ms.
+
+| Corner | Phase margin, standby / boosted (deg) | start_us | started | CPU, vkloop / vkstart (s) |
+|---|---|---|---|---|
+| tt | 55.1 / 64.8 | 1981 | 1 | 6.2 / 13.6 |
+| ss_cold | 75.5 / 48.1 | 1694 | 1 | 7.9 / 14.7 |
+| ff_hot | 16.8 / 70.0 | 2459 | 1 | 8.4 / 8.7 |
+| sf_cold | 68.8 / 63.1 | 2667 | 1 | 7.9 / 12.8 |
+| fs_cold | 52.1 / 73.1 | 1446 | 1 | 12.1 / 17.2 |
+
+At ff_hot the pass carries 47 nA of the bank's leakage in standby, so its
+crossover (126 kHz) sits above the OTA's output pole, and the margin is
+16.8 deg. A five times larger decoupling capacitor gave 19.0 deg, and an off
+PMOS from the OTA's output to its mirror gave 50.3 deg but pulled VK 9 % low;
+neither was kept. The standby current of reference and regulator is 47.3 nA at
+ff_hot against the 30 nA budget.
+
+With this reference and the 52 pF bank, the erase bench at ss_cold
+(benches/erase.py's main under spicerun.standalone, schematic, 2026-12-24,
+1436 s of CPU) found the lowest erasing code at 11 (trimmed code 15), erased
+every pattern in 7.16 to 7.34 ns with a droop of 8.7 mV for the checkerboard
+and 42.7 mV for all zeros, 512 cells at 1, RAIL at -0.589 V at code 15 and a
+well bias of 300 mV. The margin bench at ss_cold without mismatch (`signoff
+sim signoff/gopzero.toml margin --corner ss_cold --samples 0`) gave a
+trimmed depth of 591.9 mV against a flip kick of 491.8 mV, 100.1 mV of
+margin. The window script with this reference's levels and the first cell
+(`python3 study/window.py study/window/vref_junction.toml`) still leaves the
+slow part at code 12 at the trim point and -25 mV at fs, 1.32 V, -40 C; the
+benches, not the script, judge the rows.
+
+Design failures found on the way:
+
+- The junction voltage in the model is concave: VEB of one minimum device at
+  2 nA falls 0.93 mV/K from -40 to 0 C and 2.7 mV/K from 90 to 125 C. A linear
+  PTAT term misses a linear target by 3.5-4.4 %. Fix: the hot leakage term,
+  sized so that VK never rises when hotter; 125 C stays 2-4 % low.
+- A subthreshold NMOS beta-multiplier core was not flat over process hot
+  (long lv NMOS have almost no threshold at ff, 125 C; the core current of ff
+  was 2.3 times that of ss). Fix: the junction pair with an amplifier, and
+  every NMOS copy a stack of minimum-length devices.
+- VK floated to 0.86-1.03 V at sf, 125 C, fed by the leakage of the off
+  boosted pass. Fix: the pass's source held at VSS in standby (about 10 nA at
+  ff_hot).
+- A start-up pull-down on the core's gate line shifted the core by 60 mV at
+  ff, 125 C. Fix: start-up current injected from long PMOS gated by the core.
+- The standby loop had 17-19 deg with the Miller capacitor (its right
+  half-plane zero below the crossover at nA). Fix: the Miller capacitor only
+  while boosted.
+- The core relaxed with a 1-2 ms period in the start-up bench (80 Mohm and
+  0.6 pF at the top of R1). Fix: 3 pF on the amplifier's output. That
+  capacitor slews at nA, so VREF overshoots to 1.19 V at power-up and the
+  regulator left VK near 1.08 V, which only the bank's leakage could lower.
+  Fix: the VK sink, limited to eight core copies so that it cannot latch
+  against the pass (an unlimited sink held VK 32 mV low at sf, -40 C).
+- The start-up runs stopped on 'timestep too small' near 0.45 V of supply
+  (abstol of 1 pA against branch currents of 1-5 nA). Fix: abstol 1e-13,
+  chgtol 1e-16 and reltol 1e-4 in vkstart.sp and settle.py's power-up.
+- The .op finds a second operating point with VREF near 0.37 V: at ff, 27 C,
+  1.08 V it landed there at codes 3, 7 and 11 before the sink went in (the
+  trim search of the erase bench at ff_hot then found no code below 15), and
+  the block benches find 0.449 V at ff, 1.32 V, -40 C. A transient leaves
+  that state. Fix: benches/settle.py takes a state only with VREF above
+  0.5 V and VK within 2 % of it, and otherwise powers the kick block up from
+  0 V over 3 ms and takes the .op again from that end state (44 s of CPU,
+  ff, 27 C, 1.08 V, code 7); the margin bench's drivers take their .op with
+  nodesets from that state and check VK at the start of each run.
