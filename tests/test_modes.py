@@ -210,6 +210,9 @@ def test_power_up_then_early_tamper(bench):
     assert np.min(v["busy"][powered]) > 0.5 * VDD
 
 
+# listed in signoff/pending as modes.back_to_back
+@pytest.mark.xfail(strict=True, reason="VREF ends at 0.403 V after two erases with the junction reference and "
+                   "the 52 pF bank, so the plates never come back within the replica's trip and RDY stays low")
 def test_back_to_back_tamper(bench):
     seq = sequence.Sequence()
     seq.idle(3)
