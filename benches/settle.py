@@ -11,8 +11,8 @@ this settled standby state of the kick block at the run's corner.
 The reference's core has more than one operating point: at some codes and
 corners the .op lands on a state with VREF near 0.37 V, which a transient
 leaves. A state is taken only when VREF is above 0.5 V and VK within 2 % of
-it; otherwise the kick block is powered up from 0 V over 3 ms and the .op is
-taken again from that end state.
+it; otherwise the kick block is powered up from 0 V and its state 3 ms later
+is taken.
 """
 
 import os
@@ -29,7 +29,6 @@ vkick kick 0 0
 vhold holdoff 0 0
 {trims}
 xkick kick holdoff t0 t1 t2 t3 rail rdy vdd 0 kick
-{nodeset}
 .control
 set num_threads=1
 op
@@ -73,13 +72,10 @@ def _trims(code):
     return "\n".join("vt{b} t{b} 0 {l}".format(b=b, l="{vdd}" if (code >> b) & 1 else "0") for b in range(4))
 
 
-def _operating_point(code, temp, vdd, name, nodeset=None):
+def _operating_point(code, temp, vdd, name):
     """Node voltages of the kick block (names under xkick.) from one .op."""
-    lines = ""
-    if nodeset:
-        lines = "\n".join(".nodeset v(xkick.{})={}".format(node, value) for node, value in nodeset.items())
     deck = DECK.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(),
-                       root=spicerun.ROOT, trims=_trims(code), nodeset=lines)
+                       root=spicerun.ROOT, trims=_trims(code))
     output = spicerun.run(deck, name)
     nodes = {}
     for match in re.finditer(r"(?m)^xkick\.(\S+)\s*=\s*(\S+)$", output):
@@ -131,8 +127,9 @@ def kick_state(code, temp=None, vdd=None, name="settle"):
     nodes = _operating_point(code, temp, vdd, name)
     if settled(nodes):
         return nodes
-    ramp = _powered_up(code, temp, vdd, name + "_powerup")
-    nodes = _operating_point(code, temp, vdd, name + "_nodeset", nodeset=ramp)
+    # a .op led by nodesets from the power-up's end state still found the second state
+    # (erase bench, tt, code 15), so that end state is taken as it is
+    nodes = _powered_up(code, temp, vdd, name + "_powerup")
     if not settled(nodes):
         raise spicerun.SimulationError("the kick block did not settle: VREF {:.4f} V, VK {:.4f} V".format(
             nodes["vref"], nodes["vk"]))

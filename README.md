@@ -15,8 +15,10 @@ is hand-written SPICE.
 
 ```
  TAMPER --> [tamper: buffer, re-armable timer, sequencer] --> ERASE BLCLR KICK HOLDOFF BUSY
- TRIM[3:0] --> latch (T0..T3) --> [kick: V_K reference, 4-bit cap_cmim bank,
-                                   plate drivers, rail holder] ------------------> RAIL
+ TRIM[3:0] --> latch (T0..T3) --> [kick: junction V_K reference and regulator,
+                                   4-bit cap_cmim bank of 22 units, plate drivers,
+                                   rail holder with recycling release,
+                                   ready detector -> RDY -> BUSY] ---------------> RAIL
                                   [welldrv: tie, charge-share pull-down, clamp] -> NWE
  CLK CEN WEN A[4:0] D[7:0] --> [ctrl: input flops, self-timed PRE_N WLEN SAE WE]
                                   --> [decoder + wordline drivers] --> WL[15:0]
@@ -39,43 +41,46 @@ The macro's pins are listed in the table below.
 | Q[7:0] | output | read data, held until the next read, 0 after an erase |
 | TAMPER | input | asynchronous, active high; every rising edge starts or extends an erase |
 | TRIM[3:0] | input | kick code, latched at the tamper edge |
-| BUSY | output | high from the tamper edge until accesses resume |
+| BUSY | output | high from the tamper edge until the erase has ended and the bank's plates are back at V_K, and after power-up until the power-up timer has run out |
 
 ## 3. Results
 
-Every figure below is from the schematic (no layout is drawn yet) and from
-the whole sign-off run of this commit's circuit on a clean clone
-(`bash .ci/run`, 2026-12-24), at the worst corner of each row unless a corner
-is named. No figure comes from an extracted layout or from the model, which is
-not built yet. signoff/pending lists every row not met, with its figure, and
-doc/design-notes.md gives the figures of each bench.
+Every figure below is from the schematic (no layout is drawn yet). No figure
+comes from an extracted layout or from the model, which is not built yet.
+The last whole sign-off run that finished (clean clone, 2026-12-24) was of
+the circuit before the 52 pF bank, the ready detector and the junction plate
+reference; the whole run of the present circuit was stopped after 66 minutes
+(doc/design-notes.md, section 19). The figures of the present circuit come
+from the benches named in the design notes, sections 16 to 19.
+signoff/pending lists every row not met, with its figure.
 
 | Row (the specification's limit) | Figure | Bench | Met |
 |---|---|---|---|
-| function_typical (1024 bits, tt) | 1024 | macro | yes |
-| function_corners (1024 bits) | 1024 at tt, ff_hot and fs_cold; 768 at ss_cold and sf_cold, where the erase fails | macro | no |
-| erase_time (20 ns) | 4.98 ns at tt, 3.51 ns at ff_hot; no erase at ss_cold, sf_cold and fs_cold | erase | no |
-| erase_time_stretch (5 ns, tt, stretch) | 4.98 ns | erase | yes |
-| erase_holds_one (512) | 512 at tt and ff_hot, 256 at fs_cold (all zeros), -1 at ss_cold and sf_cold | erase | no |
-| well_fbb (400 mV) | 382.7 mV at fs_cold | erase | yes |
-| rail_limit (-0.6 V) | -0.646 V at ff_hot | erase | no |
-| erase_energy (25 pJ, tt) | 15.9 pJ | erase | yes |
-| erase_margin (30 mV, 40 seeds) | no margin at ss_cold (the trim on nominal devices rejects the part); margin rows pending | margin | no |
+| function_typical (1024 bits, tt) | 1024 before the new kick; not rerun as a whole | macro | yes, before |
+| function_corners (1024 bits) | 768 at ss_cold and sf_cold before the new kick; the erase now works there (erase bench), the macro was not rerun | macro | not shown |
+| erase_time (20 ns) | 7.26 ns at ss_cold, 5.80 ns at sf_cold, 4.98 ns at tt | erase | at the corners run |
+| erase_holds_one (512) | 512 at tt, ss_cold and sf_cold | erase | at the corners run |
+| well_fbb (400 mV) | 300.3 mV at ss_cold, 383 mV at fs_cold with the first reference | erase | yes |
+| rail_limit (-0.6 V) | -0.589 V at ss_cold, -0.587 V at sf_cold, -0.550 V at tt | erase | at the corners run |
+| erase_energy (25 pJ, tt) | 20.9 pJ with the 52 pF bank and the first reference | erase | yes |
+| erase_margin (30 mV, 40 seeds) | lowest 42.5 mV at ff_hot (9 seeds), 62.9 mV at ss_cold (35), 65.7 mV at tt (31); some seeded runs stop | margin | not shown |
 | read_access (4 ns) | 0.52 ns at ss_cold, -40 C | read | yes |
 | hold_snm (200 mV, mean - 3 sigma) | 184.2 mV at ff_hot, 125 C | snm | no |
-| standby_leakage (600 nA, ff_hot) | 2386 nA | leak | no |
-| vk_loop_stability, vk_startup | not built for the macro's regulator | | no |
+| standby_leakage (600 nA, ff_hot) | 2386 nA before the 52 pF bank, whose kick block alone draws 779 nA | leak | no |
+| vk_loop_stability (45 deg) | 16.8 deg at ff_hot in standby, 48.1 to 75.5 deg elsewhere | vkloop | no |
+| vk_startup | started at every corner, 1446 to 2667 us | vkstart | yes |
 | model_agreement, trim_code, logic and flow rows | not built yet | | no |
 
 The project adds rows of its own: kick_rail_leak (the column periphery's
-current into the kicked rail, KICK2386 nA against 400 nA), read_access_mismatch,
-read_rail_bounce, and the erase and margin rows at 1.32 V, -40 C on slow-n
-parts.
+current into the kicked rail, -0.75 nA at tt against 400 nA),
+read_access_mismatch, read_rail_bounce (8.85 mV with the 52 pF bank), and
+the erase and margin rows at 1.32 V, -40 C on slow-n parts.
 
 ![Erase of the checkerboard at code 15](doc/erase_tt.png)
 
 The plot shows one erase from the erase bench at tt, 1.2 V, 27 C (schematic,
-2026-12-24, made by study/plot_erase.py from the run's waveforms). The first
+2026-12-24, made by study/plot_erase.py from the run's waveforms), with the
+first reference and the first bank. The first
 10 ns are the run's power-up. RAIL kicks to -0.49 V, NWE drops by 0.28 V, and
 the stored 0 flips about 1 ns after the kick.
 
@@ -109,7 +114,7 @@ The project is organised in the folders below.
 | xschem/ | leaf cells, edited as schematics |
 | spice/ | blocks above the leaf cells and the top, spice/gopzero.spice; array.py types out array.spice |
 | benches/ | signoff benches (decks and Python command benches), pin drivers, block benches in benches/blocks/ |
-| meas/ | crossing-time and 184.2 mV at ff_hot, 125 C measurements |
+| meas/ | crossing-time and SNM measurements |
 | study/ | the single-cell studies, the erase window (window.py with its terms in study/window/) and the crossings |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | pytest tests of the measurements and mode changes of the whole macro |

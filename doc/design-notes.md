@@ -879,3 +879,45 @@ Design failures found on the way:
   0 V over 3 ms and takes the .op again from that end state (44 s of CPU,
   ff, 27 C, 1.08 V, code 7); the margin bench's drivers take their .op with
   nodesets from that state and check VK at the start of each run.
+
+## 19. The whole run of this step
+
+The whole CI on a clean clone of commit 3e429dc (`HOME=$(mktemp -d) CI=true
+bash .ci/run`, 2026-12-24, 8 cores) was stopped by hand after 66 minutes,
+because it would not have finished within CI's 120 minutes. pytest passed
+(72 passed and the back-to-back case as its listed miss, 11.7 minutes, up
+from about 5 with the two new whole-macro cases). By then the erase bench had
+finished ss_cold and sf_cold, the margin bench 75 of its 280 runs and no
+macro corner.
+
+The cause was benches/settle.py. At the trim point (27 C, 1.08 V) the .op
+landed on the reference's second state at some codes (tt, codes 11 and 15),
+the power-up fallback then ran, and the .op led by nodesets from the
+power-up's end state found the second state again at code 15, so the erase
+bench at tt stopped with 'the kick block did not settle: VREF 0.3825 V'.
+About one margin run in eight stopped the same way or on a power-up that
+ended on 'timestep too small' under gear and trapezoidal integration (a
+seeded draw), and the power-ups made every run slower. Fix: the power-up's
+end state is now taken as it is; the margin bench's drivers still take an
+.op led by nodesets and stop when VK does not start settled.
+
+The figures the stopped run did produce are given in the table below
+(schematic).
+
+| Bench, corner | Figure |
+|---|---|
+| erase, ss_cold | trim code 15 (lowest 11), 512 cells at 1, 7.264 ns, RAIL -0.5889 V at code 15, well bias 300.3 mV |
+| erase, sf_cold | trim code 15, 512 cells at 1, 5.799 ns, RAIL -0.5865 V at code 15, well bias 266.9 mV |
+| margin, ss_cold, -40 C, 1.08 V | lowest of 35 seeds 62.9 mV, every one holding 1 |
+| margin, tt, -40 C, 1.08 V | lowest of 31 seeds 65.7 mV |
+| margin, ff_hot, -40 C, 1.08 V | lowest of 9 seeds 42.5 mV |
+
+After that fix the erase bench at tt (benches/erase.py's main under
+spicerun.standalone, schematic, 2026-12-24, 1832 s of CPU, two power-ups at
+the trim point) found the lowest erasing code at 9 (trimmed code 13), erased
+every pattern in 4.89 to 4.98 ns with 22.9 mV of droop for the checkerboard
+and 48.6 mV for all zeros, 512 cells at 1, RAIL at -0.550 V at code 15 and
+a well bias of 313.1 mV. The energy is printed only inside a sign-off run at
+tt and was not taken in this run. The whole CI was not run again on the
+final commit: the erase bench at ff_hot and fs_cold, the macro bench at every
+corner and the margin bench with the present benches/settle.py were not run.
