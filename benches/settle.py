@@ -43,7 +43,7 @@ POWERUP = """* kick block power-up for its settled state
 {netlist}
 .include {root}/spice/kick.spice
 .option reltol=1e-4 abstol=1e-13 chgtol=1e-16
-vsup sup 0 pwl(0 0 1u 0 101u {{vdd}})
+vsup sup 0 pwl(0 0 1u 0 {ramp_end} {{vdd}})
 rsup sup vdd 10
 csup vdd 0 100p
 rkick kick 0 200
@@ -65,6 +65,7 @@ write {raw}
 READY = {"xready.q": "{vdd}", "xready.qb": "0", "xready.tm": "{vdd}"}
 
 LOWEST_VREF = 0.5
+RAMPS = (100e-6, 30e-6, 300e-6)
 VK_TOLERANCE = 0.02
 
 
@@ -108,11 +109,19 @@ def last_point(path):
 def _powered_up(code, temp, vdd, name):
     # trim pins follow the ramping supply through 200 ohm
     trims = "\n".join("rt{b} t{b} {n} 200".format(b=b, n="vdd" if (code >> b) & 1 else "0") for b in range(4))
-    raw = name + ".raw"
-    deck = POWERUP.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(),
-                          root=spicerun.ROOT, trims=trims, raw=raw)
-    spicerun.run(deck, name)
-    return last_point(os.path.join(spicerun.folder(), raw))
+    # the core runs on nA, and where a ramp stops on a too small timestep moves
+    # with the ramp's length: a stopped ramp is run again with another length
+    for ramp in RAMPS:
+        tag = "{}_{}us".format(name, int(ramp * 1e6))
+        raw = tag + ".raw"
+        deck = POWERUP.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(),
+                              root=spicerun.ROOT, trims=trims, raw=raw, ramp_end="{:g}".format(1e-6 + ramp))
+        try:
+            spicerun.run(deck, tag)
+        except spicerun.SimulationError:
+            continue
+        return last_point(os.path.join(spicerun.folder(), raw))
+    raise spicerun.SimulationError("{}: every power-up ramp stopped".format(name))
 
 
 def settled(nodes):
