@@ -921,3 +921,10 @@ a well bias of 313.1 mV. The energy is printed only inside a sign-off run at
 tt and was not taken in this run. The whole CI was not run again on the
 final commit: the erase bench at ff_hot and fs_cold, the macro bench at every
 corner and the margin bench with the present benches/settle.py were not run.
+
+The erase bench at ff_hot then stopped on the power-up itself: at ff, 27 C,
+1.08 V the 100 us ramp ended on 'timestep too small' near its end (about
+0.1 ms, trouble with node vdd) under gear and trapezoidal integration, for
+codes 11 and 15. Fix: a stopped ramp is run again at 30 us and then 300 us;
+at code 11 the 300 us ramp ran and gave VREF 0.7235 V, VK 0.7212 V (83 s of
+CPU for the three tries).
