@@ -928,3 +928,11 @@ The erase bench at ff_hot then stopped on the power-up itself: at ff, 27 C,
 codes 11 and 15. Fix: a stopped ramp is run again at 30 us and then 300 us;
 at code 11 the 300 us ramp ran and gave VREF 0.7235 V, VK 0.7212 V (83 s of
 CPU for the three tries).
+
+At ff, 27 C, 1.08 V and code 15 every ramp (100, 30 and 300 us) then stopped
+on 'timestep too small' as well (`python3` on benches/erase.py's main at
+ff_hot, 2026-12-24), so the erase bench at ff_hot does not finish with the
+present benches/settle.py, and the rows it judges at every corner stand in
+signoff/pending. The settled state of a nA reference needs another method
+than a full power-up or an unguided .op; a core whose second state is not
+an equilibrium at all is the fix at the cause.
