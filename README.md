@@ -52,6 +52,8 @@ the circuit before the 52 pF bank, the ready detector and the junction plate
 reference; the whole run of the present circuit was stopped after 66 minutes
 (doc/design-notes.md, section 19). The figures of the present circuit come
 from the benches named in the design notes, sections 16 to 19.
+The erase bench does not finish at ff_hot with the present settled state of
+the kick block (section 19), so the erase rows stand in signoff/pending.
 signoff/pending lists every row not met, with its figure.
 
 | Row (the specification's limit) | Figure | Bench | Met |
