@@ -14,7 +14,7 @@ xbank KICK HOLDOFF T0 T1 T2 T3 RAIL VK VDD VSS kick_bank
 .ends kick
 
 * ---- bank, plate drivers and holder: the regulator's load -------------------
-* depth = VK (0.248 + 0.0355 code) with Cx = 10.4 pF and the array's 0.95 pF
+* depth = VK (0.246 + 0.0351 code), measured, with Cx = 10.4 pF and the array's 0.97 pF
 * on RAIL, 52 pF in all. Each unit has its own driver, so the steps are MIM
 * ratios.
 .subckt kick_bank KICK HOLDOFF T0 T1 T2 T3 RAIL VK VDD VSS
