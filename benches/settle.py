@@ -8,15 +8,18 @@ power-up, and the whole macro's operating point does not converge in a
 usable time. Macro runs therefore start with uic from stored cells and
 this settled standby state of the kick block at the run's corner.
 
-The reference's core has more than one operating point: at some codes and
-corners the .op lands on a state with VREF near 0.37 V, which a transient
-leaves. A state is taken only when VREF is above 0.5 V and VK within 2 % of
-it; otherwise the kick block is powered up from 0 V and its state 3 ms later
-is taken.
+The .op of the reference's core lands, at some codes and corners, on a
+point with VREF near 0.37-0.49 V and the start-up node Z half way, which a
+transient leaves (design notes, sections 18 and 20). A state is taken only
+when VREF is above 0.5 V and VK within 4 % of it; otherwise the kick block
+runs 3 ms from that point at its supply, and an .op led by nodesets from
+the end of that run gives the settled state. Each state is worked out once
+a process for its code, temperature and supply.
 """
 
 import os
 import re
+import threading
 
 from benches import spicerun
 
@@ -37,23 +40,22 @@ print all
 .end
 """
 
-# abstol and reltol as in the start-up bench: the core runs on a few nA
-POWERUP = """* kick block power-up for its settled state
+# the same block run on from its .op at full supply; abstol and reltol as in
+# the start-up bench, since the core runs on a few nA
+RELAX = """* kick block run on from its operating point
 {header}
 {netlist}
 .include {root}/spice/kick.spice
 .option reltol=1e-4 abstol=1e-13 chgtol=1e-16
-vsup sup 0 pwl(0 0 1u 0 {ramp_end} {{vdd}})
-rsup sup vdd 10
-csup vdd 0 100p
-rkick kick 0 200
-rhold holdoff 0 200
+vdd vdd 0 {{vdd}}
+vkick kick 0 0
+vhold holdoff 0 0
 {trims}
 xkick kick holdoff t0 t1 t2 t3 rail rdy vdd 0 kick
 .control
 set num_threads=1
 set filetype=ascii
-tran 100n 3m 2.998m 2u
+tran 1u {stop} {start} 2u
 write {raw}
 .endc
 .end
@@ -65,18 +67,25 @@ write {raw}
 READY = {"xready.q": "{vdd}", "xready.qb": "0", "xready.tm": "{vdd}"}
 
 LOWEST_VREF = 0.5
-RAMPS = (100e-6, 30e-6, 300e-6)
-VK_TOLERANCE = 0.02
+# the core rings with about 1.5 ms period as it leaves the false point; 3 ms
+# brings every case tried within Newton's reach of the settled state
+RELAX_STOP = 3e-3
+# the regulator leaves VK up to 2.1 % under VREF at ff, 125 C (code 11: the
+# bank's leakage through the pass); the false points sit 30 % or more low
+VK_TOLERANCE = 0.04
 
 
 def _trims(code):
     return "\n".join("vt{b} t{b} 0 {l}".format(b=b, l="{vdd}" if (code >> b) & 1 else "0") for b in range(4))
 
 
-def _operating_point(code, temp, vdd, name):
+def _operating_point(code, temp, vdd, name, nodeset=None):
     """Node voltages of the kick block (names under xkick.) from one .op."""
     deck = DECK.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(),
                        root=spicerun.ROOT, trims=_trims(code))
+    if nodeset:
+        lines = "\n".join(".nodeset v(xkick.{})={}".format(node, value) for node, value in nodeset.items())
+        deck = deck.replace("xkick kick holdoff", lines + "\nxkick kick holdoff", 1)
     output = spicerun.run(deck, name)
     nodes = {}
     for match in re.finditer(r"(?m)^xkick\.(\S+)\s*=\s*(\S+)$", output):
@@ -106,22 +115,14 @@ def last_point(path):
     return nodes
 
 
-def _powered_up(code, temp, vdd, name):
-    # trim pins follow the ramping supply through 200 ohm
-    trims = "\n".join("rt{b} t{b} {n} 200".format(b=b, n="vdd" if (code >> b) & 1 else "0") for b in range(4))
-    # the core runs on nA, and where a ramp stops on a too small timestep moves
-    # with the ramp's length: a stopped ramp is run again with another length
-    for ramp in RAMPS:
-        tag = "{}_{}us".format(name, int(ramp * 1e6))
-        raw = tag + ".raw"
-        deck = POWERUP.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(),
-                              root=spicerun.ROOT, trims=trims, raw=raw, ramp_end="{:g}".format(1e-6 + ramp))
-        try:
-            spicerun.run(deck, tag)
-        except spicerun.SimulationError:
-            continue
-        return last_point(os.path.join(spicerun.folder(), raw))
-    raise spicerun.SimulationError("{}: every power-up ramp stopped".format(name))
+def _relaxed(code, temp, vdd, name):
+    """Node voltages under xkick. after RELAX_STOP from the block's own .op."""
+    raw = name + ".raw"
+    deck = RELAX.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(), root=spicerun.ROOT,
+                        trims=_trims(code), raw=raw, stop="{:g}".format(RELAX_STOP),
+                        start="{:g}".format(RELAX_STOP - 2e-6))
+    spicerun.run(deck, name)
+    return last_point(os.path.join(spicerun.folder(), raw))
 
 
 def settled(nodes):
@@ -131,14 +132,30 @@ def settled(nodes):
     return vref > LOWEST_VREF and abs(vk - vref) < VK_TOLERANCE * vref
 
 
+# states worked out in this process, and a lock for each, so that runs of a
+# bench side by side at one code, temperature and supply share one
+_STATES = {}
+_LOCKS = {}
+_LOCK = threading.Lock()
+
+
 def kick_state(code, temp=None, vdd=None, name="settle"):
     """Node voltages of the settled kick block, names under xkick."""
+    key = (code, temp, vdd)
+    with _LOCK:
+        lock = _LOCKS.setdefault(key, threading.Lock())
+    with lock:
+        if key not in _STATES:
+            _STATES[key] = _settle(code, temp, vdd, name)
+        return dict(_STATES[key])
+
+
+def _settle(code, temp, vdd, name):
     nodes = _operating_point(code, temp, vdd, name)
     if settled(nodes):
         return nodes
-    # a .op led by nodesets from the power-up's end state still found the second state
-    # (erase bench, tt, code 15), so that end state is taken as it is
-    nodes = _powered_up(code, temp, vdd, name + "_powerup")
+    ended = _relaxed(code, temp, vdd, name + "_relax")
+    nodes = _operating_point(code, temp, vdd, name + "_led", ended)
     if not settled(nodes):
         raise spicerun.SimulationError("the kick block did not settle: VREF {:.4f} V, VK {:.4f} V".format(
             nodes["vref"], nodes["vk"]))

@@ -35,13 +35,18 @@ def test_settled_state():
     assert settle.settled({"vref": 0.710, "vk": 0.705})
 
 
+def test_hot_regulator_error_is_settled():
+    # ff, 125 C, code 11: VK 2.1 % under VREF
+    assert settle.settled({"vref": 0.6267, "vk": 0.6133})
+
+
 def test_second_operating_point_is_not_settled():
     assert not settle.settled({"vref": 0.37, "vk": 0.368})
 
 
 def test_vk_off_vref_is_not_settled_either_way():
-    assert not settle.settled({"vref": 0.70, "vk": 0.72})
-    assert not settle.settled({"vref": 0.72, "vk": 0.70})
+    assert not settle.settled({"vref": 0.70, "vk": 0.74})
+    assert not settle.settled({"vref": 0.74, "vk": 0.70})
 
 
 def test_missing_vk_fails():

@@ -170,7 +170,8 @@ C {devices/lab_pin.sym} 1380 1440 0 0 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 1420 1470 0 1 {name=l81 lab=SNS}
 C {devices/lab_pin.sym} 1420 1440 0 1 {name=l82 lab=VSS}
 T {MSN, MSN2: 0.15/0.13 stacked, off: their leakage pulls Z
-down when the core carries no current, also in the .op} 1340 1500 0 0 0.2 0.2 {}
+down when the core carries no current; the .op can still stop
+with Z half way (benches/settle.py runs on from there)} 1340 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1440 0 0 {name=MSN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1410 0 1 {name=l83 lab=SNS}
 C {devices/lab_pin.sym} 2080 1440 0 0 {name=l84 lab=VSS}
@@ -182,7 +183,7 @@ C {devices/lab_pin.sym} 2820 1470 0 1 {name=l87 lab=EA}
 C {devices/lab_pin.sym} 2780 1440 0 0 {name=l88 lab=Z}
 C {devices/lab_pin.sym} 2820 1410 0 1 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 2820 1440 0 1 {name=l90 lab=VDD}
-T {MSU: 0.15/10, start-up: with Z low it lifts EA above RB, so
+T {MSU: 0.15/40, start-up: with Z low it lifts EA above RB, so
 the amplifier pulls PG down. It acts on EA and not on PG
 because an NMOS on PG leaks tens of pA at ff, 125 C, which
 the amplifier reads as offset. Long: its own leakage into EA
@@ -192,7 +193,7 @@ C {devices/lab_pin.sym} 3520 1470 0 1 {name=l91 lab=NBI}
 C {devices/lab_pin.sym} 3480 1440 0 0 {name=l92 lab=Z}
 C {devices/lab_pin.sym} 3520 1410 0 1 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 3520 1440 0 1 {name=l94 lab=VDD}
-T {MSB: 0.15/10, start-up of the NMOS bias: the amplifier's
+T {MSB: 0.15/40, start-up of the NMOS bias: the amplifier's
 tail is a copy of the core current, so without MSB the
 amplifier has no current to pull PG down with} 3440 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
