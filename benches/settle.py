@@ -13,8 +13,9 @@ point with VREF near 0.37-0.49 V and the start-up node Z half way, which a
 transient leaves (design notes, sections 18 and 20). A state is taken only
 when VREF is above 0.5 V and VK within 4 % of it; otherwise the kick block
 runs 3 ms from that point at its supply, and an .op led by nodesets from
-the end of that run gives the settled state. Each state is worked out once
-a process for its code, temperature and supply.
+the end of that run gives the settled state (6 ms where that .op falls back
+to the false point, and the run's own end where it does so again). Each
+state is worked out once a process for its code, temperature and supply.
 """
 
 import os
@@ -68,8 +69,8 @@ READY = {"xready.q": "{vdd}", "xready.qb": "0", "xready.tm": "{vdd}"}
 
 LOWEST_VREF = 0.5
 # the core rings with about 1.5 ms period as it leaves the false point; 3 ms
-# brings every case tried within Newton's reach of the settled state
-RELAX_STOP = 3e-3
+# brought all but one case tried within Newton's reach of the settled state
+RELAX_STOPS = (3e-3, 6e-3)
 # the regulator leaves VK up to 2.1 % under VREF at ff, 125 C (code 11: the
 # bank's leakage through the pass); the false points sit 30 % or more low
 VK_TOLERANCE = 0.04
@@ -115,12 +116,12 @@ def last_point(path):
     return nodes
 
 
-def _relaxed(code, temp, vdd, name):
-    """Node voltages under xkick. after RELAX_STOP from the block's own .op."""
+def _relaxed(code, temp, vdd, name, stop):
+    """Node voltages under xkick. `stop` seconds on from the block's own .op."""
     raw = name + ".raw"
     deck = RELAX.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(), root=spicerun.ROOT,
-                        trims=_trims(code), raw=raw, stop="{:g}".format(RELAX_STOP),
-                        start="{:g}".format(RELAX_STOP - 2e-6))
+                        trims=_trims(code), raw=raw, stop="{:g}".format(stop),
+                        start="{:g}".format(stop - 2e-6))
     spicerun.run(deck, name)
     return last_point(os.path.join(spicerun.folder(), raw))
 
@@ -154,12 +155,18 @@ def _settle(code, temp, vdd, name):
     nodes = _operating_point(code, temp, vdd, name)
     if settled(nodes):
         return nodes
-    ended = _relaxed(code, temp, vdd, name + "_relax")
-    nodes = _operating_point(code, temp, vdd, name + "_led", ended)
-    if not settled(nodes):
-        raise spicerun.SimulationError("the kick block did not settle: VREF {:.4f} V, VK {:.4f} V".format(
-            nodes["vref"], nodes["vk"]))
-    return nodes
+    # an .op led from 3 ms on still fell back to the false point once in six
+    # seeded runs (ff, -40 C, 1.08 V): the block then runs twice as long, and
+    # where that .op fails too, the end of the run is taken as it is
+    for stop in RELAX_STOPS:
+        ended = _relaxed(code, temp, vdd, "{}_relax{:g}".format(name, stop * 1e3), stop)
+        nodes = _operating_point(code, temp, vdd, "{}_led{:g}".format(name, stop * 1e3), ended)
+        if settled(nodes):
+            return nodes
+    if settled(ended):
+        return ended
+    raise spicerun.SimulationError("the kick block did not settle: VREF {:.4f} V, VK {:.4f} V".format(
+        ended["vref"], ended["vk"]))
 
 
 def kick_ic(prefix, code, temp=None, vdd=None, name="settle"):
