@@ -93,20 +93,32 @@ def erases(args):
     return judge(time, v, vdd)["failing"] == 0
 
 
-def trim_search(pool):
+def lowest_code(erases_at, codes=16):
+    """Lowest code that erases, by bisection over 0..codes-1, or None.
+
+    A deeper code never erases less (the kick only grows with the code), so
+    four runs pin the code down; the top code is run only when nothing below
+    it erased.
+    """
+    low, high = 0, codes - 1
+    while low < high:
+        middle = (low + high) // 2
+        if erases_at(middle):
+            high = middle
+        else:
+            low = middle + 1
+    if low == codes - 1 and not erases_at(low):
+        return None
+    return low
+
+
+def trim_search():
     """Lowest code that erases the checkerboard at 27 C and 1.08 V.
 
-    Two rounds of four runs side by side: codes 3, 7, 11 and 15 bracket the
-    answer in four codes, and the three inside it pin it down.
+    The runs follow one another: in a whole sign-off run every core is busy,
+    so four runs in a row cost less than the seven of two rounds side by side.
     """
-    probes = [3, 7, 11, 15]
-    passed = dict(zip(probes, pool.map(erases, [("checker", c, TRIM_TEMP, TRIM_VDD) for c in probes])))
-    if not passed[15]:
-        return None
-    top = min(c for c in probes if passed[c])
-    inside = [c for c in range(top - 3, top) if c >= 0]
-    passed.update(zip(inside, pool.map(erases, [("checker", c, TRIM_TEMP, TRIM_VDD) for c in inside])))
-    return min(c for c in passed if passed[c] and c > top - 4)
+    return lowest_code(lambda code: erases(("checker", code, TRIM_TEMP, TRIM_VDD)))
 
 
 def cells_one(failing):
@@ -124,7 +136,7 @@ def one_run(args):
 
 def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
-        lowest = trim_search(pool)
+        lowest = trim_search()
         if lowest is None:
             print("trim_rejected = 1")
             code = 15

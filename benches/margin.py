@@ -109,9 +109,21 @@ def nominal_cell():
 def drivers(temp, vdd, tag):
     """RAIL and NWE of the kick and well drivers at codes 0 and 15: two (time, rail, nwe)."""
     name = "drivers_{}".format(tag)
-    # the plate reference's core has a second operating point: the .op is led to the settled one
-    nodeset = settle.kick_nodeset("xkick", 15, temp, vdd, name=name + "_settle")
-    nodeset = "\n".join(line for line in nodeset.splitlines() if ".xready." not in line)
+    # most .ops of the drivers land on the settled plate level by themselves;
+    # where one stops on the reference's false point, the run is made again
+    # led by the kick block's settled state (benches/settle.py)
+    runs = _drivers_run(temp, vdd, name, "")
+    if runs is None:
+        nodeset = settle.kick_nodeset("xkick", 15, temp, vdd, name=name + "_settle")
+        nodeset = "\n".join(line for line in nodeset.splitlines() if ".xready." not in line)
+        runs = _drivers_run(temp, vdd, name + "_led", nodeset)
+    if runs is None:
+        raise spicerun.SimulationError("{}: the plate level did not start settled".format(name))
+    return runs
+
+
+def _drivers_run(temp, vdd, name, nodeset):
+    """The drivers' runs, or None where a code's run did not start with VREF and VK settled."""
     deck = DRIVERS.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(), nodeset=nodeset,
                           root=spicerun.ROOT, erase=ERASE_AT, erase_up=ERASE_AT + 0.1e-9,
                           kick=KICK_AT, kick_up=KICK_AT + 0.1e-9, hold_end=HOLD_END,
@@ -123,8 +135,7 @@ def drivers(temp, vdd, tag):
         path = os.path.join(spicerun.folder(), "{}_c{}.txt".format(name, code))
         time, v = crossing.read_wrdata(path, ["rail", "nwe", "vk", "vref"])
         if not settle.settled({"vk": v["vk"][0], "vref": v["vref"][0]}):
-            raise spicerun.SimulationError("{}: the plate level did not start settled (code {}): VREF {:.4f} V, "
-                                           "VK {:.4f} V".format(name, code, v["vref"][0], v["vk"][0]))
+            return None
         runs.append((time, v["rail"], v["nwe"]))
     return runs
 

@@ -24,43 +24,30 @@ import threading
 
 from benches import spicerun
 
-DECK = """* kick block standby operating point
+DECK = """* kick block in standby: {title}
 {header}
 {netlist}
 .include {root}/spice/kick.spice
+{options}
 vdd vdd 0 {{vdd}}
 vkick kick 0 0
 vhold holdoff 0 0
 {trims}
+{nodeset}
 xkick kick holdoff t0 t1 t2 t3 rail rdy vdd 0 kick
 .control
 set num_threads=1
-op
-print all
+{analysis}
 .endc
 .end
 """
 
-# the same block run on from its .op at full supply; abstol and reltol as in
-# the start-up bench, since the core runs on a few nA
-RELAX = """* kick block run on from its operating point
-{header}
-{netlist}
-.include {root}/spice/kick.spice
-.option reltol=1e-4 abstol=1e-13 chgtol=1e-16
-vdd vdd 0 {{vdd}}
-vkick kick 0 0
-vhold holdoff 0 0
-{trims}
-xkick kick holdoff t0 t1 t2 t3 rail rdy vdd 0 kick
-.control
-set num_threads=1
-set filetype=ascii
-tran 1u {stop} {start} 2u
-write {raw}
-.endc
-.end
-"""
+# abstol and reltol as in the start-up bench, since the core runs on a few nA
+TIGHT = ".option reltol=1e-4 abstol=1e-13 chgtol=1e-16"
+
+OP = "op\nprint all"
+# the same block run on from its .op at full supply
+RELAX = "set filetype=ascii\ntran 1u {stop} {start} 2u\nwrite {raw}"
 
 # The operating point finds the ready latch at its metastable point and the
 # power-up timer below VDD (rshunt against a leaker of a few pA), while the
@@ -80,14 +67,16 @@ def _trims(code):
     return "\n".join("vt{b} t{b} 0 {l}".format(b=b, l="{vdd}" if (code >> b) & 1 else "0") for b in range(4))
 
 
-def _operating_point(code, temp, vdd, name, nodeset=None):
+def _deck(code, temp, vdd, title, analysis, nodeset=None, tight=False):
+    lines = "\n".join(".nodeset v(xkick.{})={}".format(node, value) for node, value in (nodeset or {}).items())
+    return DECK.format(title=title, header=spicerun.header(temp, vdd), netlist=spicerun.netlist(),
+                       root=spicerun.ROOT, options=TIGHT if tight else "", trims=_trims(code),
+                       nodeset=lines, analysis=analysis)
+
+
+def _operating_point(code, temp, vdd, name, nodeset=None, tight=False):
     """Node voltages of the kick block (names under xkick.) from one .op."""
-    deck = DECK.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(),
-                       root=spicerun.ROOT, trims=_trims(code))
-    if nodeset:
-        lines = "\n".join(".nodeset v(xkick.{})={}".format(node, value) for node, value in nodeset.items())
-        deck = deck.replace("xkick kick holdoff", lines + "\nxkick kick holdoff", 1)
-    output = spicerun.run(deck, name)
+    output = spicerun.run(_deck(code, temp, vdd, "operating point", OP, nodeset, tight), name)
     nodes = {}
     for match in re.finditer(r"(?m)^xkick\.(\S+)\s*=\s*(\S+)$", output):
         node, value = match.groups()
@@ -119,10 +108,8 @@ def last_point(path):
 def _relaxed(code, temp, vdd, name, stop):
     """Node voltages under xkick. `stop` seconds on from the block's own .op."""
     raw = name + ".raw"
-    deck = RELAX.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(), root=spicerun.ROOT,
-                        trims=_trims(code), raw=raw, stop="{:g}".format(stop),
-                        start="{:g}".format(stop - 2e-6))
-    spicerun.run(deck, name)
+    analysis = RELAX.format(stop="{:g}".format(stop), start="{:g}".format(stop - 2e-6), raw=raw)
+    spicerun.run(_deck(code, temp, vdd, "run on from its operating point", analysis, tight=True), name)
     return last_point(os.path.join(spicerun.folder(), raw))
 
 
@@ -152,7 +139,12 @@ def kick_state(code, temp=None, vdd=None, name="settle"):
 
 
 def _settle(code, temp, vdd, name):
-    nodes = _operating_point(code, temp, vdd, name)
+    try:
+        nodes = _operating_point(code, temp, vdd, name)
+    except spicerun.SimulationError:
+        # one seeded .op in twelve stopped on a too small timestep in its
+        # transient fallback (ff, -40 C, 1.32 V); with the tight tolerances it ran
+        nodes = _operating_point(code, temp, vdd, name + "_tight", tight=True)
     if settled(nodes):
         return nodes
     # an .op led from 3 ms on still fell back to the false point once in six

@@ -79,10 +79,13 @@ def run(deck, name, minutes=20):
     A run that stops on 'timestep too small' under gear integration is run
     once more with trapezoidal integration: the whole macro does so at a few
     corners as a cell flips or a Schmitt trigger switches (design notes,
-    section 3). Both logs are kept.
+    section 3). Both logs are kept. An .op alone is not run again: its
+    transient fallback stopping on a too small timestep is not a matter of
+    integration method (a seeded kick block's .op spent 7 minutes each way).
     """
     output = _run_once(deck, name, minutes)
-    if output is None and re.search(r"(?m)^\.option.*method=gear", deck):
+    transient = re.search(r"(?im)^\s*\.?tran\s", deck)
+    if output is None and transient and re.search(r"(?m)^\.option.*method=gear", deck):
         trap = re.sub(r"(?m)^(\.option.*)method=gear", r"\1method=trap", deck)
         output = _run_once(trap, name + "_trap", minutes)
     if output is None:

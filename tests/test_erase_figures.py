@@ -60,3 +60,41 @@ def test_judge_known_run():
 def test_judge_counts_a_cell_that_falls_back_after_release():
     time, v = synthetic_run(fall_back=True)
     assert erase.judge(time, v, 1.2)["failing"] == 1
+
+
+# ---- trim search: bisection over the 16 codes --------------------------------
+def _search(threshold):
+    asked = []
+
+    def erases_at(code):
+        asked.append(code)
+        return code >= threshold
+
+    return erase.lowest_code(erases_at), asked
+
+
+@pytest.mark.parametrize("threshold", [0, 1, 7, 8, 9, 14])
+def test_lowest_code_found_in_four_runs(threshold):
+    found, asked = _search(threshold)
+    assert found == threshold
+    assert len(asked) <= 4
+
+
+def test_code_15_alone_is_run_to_confirm_it():
+    found, asked = _search(15)
+    assert found == 15
+    assert asked[-1] == 15 and len(asked) == 5
+
+
+def test_nothing_erases_rejects_after_running_code_15():
+    found, asked = _search(16)
+    assert found is None
+    assert asked[-1] == 15 and len(asked) == 5
+
+
+def test_a_failed_run_is_not_taken_as_a_code():
+    def erases_at(code):
+        raise crossing.WaveformError("run stopped")
+
+    with pytest.raises(crossing.WaveformError):
+        erase.lowest_code(erases_at)

@@ -51,19 +51,19 @@ The last whole sign-off run that finished (clean clone, 2026-12-24) was of
 the circuit before the 52 pF bank, the ready detector and the junction plate
 reference; the whole run of the present circuit was stopped after 66 minutes
 (doc/design-notes.md, section 19). The figures of the present circuit come
-from the benches named in the design notes, sections 16 to 19.
-The erase bench does not finish at ff_hot with the present settled state of
-the kick block (section 19), so the erase rows stand in signoff/pending.
+from the benches named in the design notes, sections 16 to 20.
+The erase bench runs at every corner with the settled state of the kick
+block mended (section 20).
 signoff/pending lists every row not met, with its figure.
 
 | Row (the specification's limit) | Figure | Bench | Met |
 |---|---|---|---|
 | function_typical (1024 bits, tt) | 1024 before the new kick; not rerun as a whole | macro | yes, before |
 | function_corners (1024 bits) | 768 at ss_cold and sf_cold before the new kick; the erase now works there (erase bench), the macro was not rerun | macro | not shown |
-| erase_time (20 ns) | 7.26 ns at ss_cold, 5.80 ns at sf_cold, 4.98 ns at tt | erase | at the corners run |
-| erase_holds_one (512) | 512 at tt, ss_cold and sf_cold | erase | at the corners run |
-| well_fbb (400 mV) | 300.3 mV at ss_cold, 383 mV at fs_cold with the first reference | erase | yes |
-| rail_limit (-0.6 V) | -0.589 V at ss_cold, -0.587 V at sf_cold, -0.550 V at tt | erase | at the corners run |
+| erase_time (20 ns) | 7.26 ns at ss_cold, 5.80 ns at sf_cold, 4.98 ns at tt, 3.98 ns at ff_hot, 4.32 ns at fs_cold | erase | yes |
+| erase_holds_one (512) | 512 at every corner | erase | yes |
+| well_fbb (400 mV) | 367.5 mV at fs_cold, 322.9 mV at ff_hot, 300.3 mV at ss_cold | erase | yes |
+| rail_limit (-0.6 V) | -0.5997 V at fs_cold (0.3 mV inside), -0.589 V at ss_cold, -0.587 V at sf_cold, -0.550 V at tt, -0.444 V at ff_hot | erase | yes |
 | erase_energy (25 pJ, tt) | 20.9 pJ with the 52 pF bank and the first reference | erase | yes |
 | erase_margin (30 mV, 40 seeds) | lowest 42.5 mV at ff_hot (9 seeds), 62.9 mV at ss_cold (35), 65.7 mV at tt (31); some seeded runs stop | margin | not shown |
 | read_access (4 ns) | 0.52 ns at ss_cold, -40 C | read | yes |

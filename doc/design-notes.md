@@ -936,3 +936,93 @@ present benches/settle.py, and the rows it judges at every corner stand in
 signoff/pending. The settled state of a nA reference needs another method
 than a full power-up or an unguided .op; a core whose second state is not
 an equilibrium at all is the fix at the cause.
+
+## 20. The settled state of the kick block, mended
+
+**What failed.** The erase bench at ff_hot did not finish (section 19): at
+the trim point the kick block's .op stopped on a point with VREF near
+0.37 V, and every power-up ramp of benches/settle.py stopped on a too small
+timestep. Shown by `python3` on benches/erase.py's main at ff_hot and by
+the .op study below (schematic, 2026-12-24).
+
+**What the .op finds.** The kick block's .op alone (settle.py's deck, 60
+points: five processes, -40, 27 and 125 C, 1.08 and 1.32 V, codes 0 and
+15; 13 CPU-minutes) stopped on a false point at 9 of them (tt, ff and fs at
+27 C, ff at 125 C, 1.32 V) and gave no answer at one. At every false point
+the start-up node Z sits half way (0.53 to 0.91 V), set only by the
+leakage of MSN against MSP. At ff, 27 C, 1.08 V, code 15 the point has
+VREF 0.383 V, the core branches at 41 pA, MSU and MSB at 7.2 nA each, EA
+at 0.664 V against RB at 0.365 V; the channel currents printed for MIB
+(8.6 nA) and MLB (44 pA) do not balance at PG, so the point may be a false
+convergence rather than an equilibrium. A transient leaves it: the block
+run 8 ms on from a power-up rings with about 1.5 ms period and is within
+0.1 mV of its final VREF (0.7171 V) from 5 ms on; at 3 ms it is 6 mV off.
+Tighter tolerances (reltol 1e-4, abstol 1e-15) gave 18 false points of
+60, and rshunt 1e15 gave 28 (the leakage that sets Z is then smaller still).
+
+**Start-up sizes tried (not taken).** MSU and MSB at 0.15/10 gave 5 false
+points of 60; MSN unstacked at 0.3/0.13 gave 5; both together gave none at
+27 C but held the start-up on hot, VREF +80 mV at ff, 125 C and 1.137 V at
+ff, 27 C, 1.32 V. A start-up whose sense node is defined in DC needs a
+current that exists when the core is off; at nA the kit offers only
+leakage or Gohm resistors, and none was found inside the 30 nA budget.
+In silicon the start-up acts through CS at power-up (vk_startup met at
+every corner); after a supply dip that leaves Z high while the core has
+stopped, the restart rests on MSN's leakage, which was not simulated. Both
+stay on the pending list (settle.second_state).
+
+**Fix in the benches.** An .op led by nodesets from a settled state of the
+same code converges directly; from another code's state it does not (the
+bank's plates differ). benches/settle.py therefore: (1) takes the .op when
+VREF is above 0.5 V and VK within 4 % of it (the regulator leaves VK 2.1 %
+under VREF at ff, 125 C, code 11, so the earlier 2 % rejected a settled
+state); (2) otherwise runs the block 3 ms on from that point at its supply
+and takes an .op led by the end state; (3) where that .op falls back
+again, runs 6 ms, and where it does so once more takes the run's end as it
+is; (4) where the first .op stops on a too small timestep, takes it again
+with reltol 1e-4, abstol 1e-13, and benches/spicerun.py no longer runs an
+.op again with trapezoidal integration (that seed's .op spent 7 minutes
+with gear and 6 with trapezoidal integration before it stopped, so the run
+passed the bench's 20 minutes). Each state is worked out once a process
+for its code, temperature and supply, so the four patterns of an erase
+run share one. A run-on costs 19 to 60 s of CPU.
+
+The cases tried are given in the table below (schematic, 2026-12-24).
+
+| Case | Run-on | Outcome |
+|---|---|---|
+| ff, 27 C, 1.08 V, code 15 | 3 ms, 35 s | led .op 0.71712 V, direct |
+| tt, 27 C, 1.08 V, code 15 | 3 ms, 46 s | 0.70970 V, direct |
+| fs, 27 C, 1.32 V, code 15 | 3 ms, 35 s | 0.71536 V, direct |
+| ff, 125 C, 1.32 V, code 15 | 3 ms, 19 s | 0.62671 V, direct |
+| ss, -40 C, 1.32 V, code 15 | 3 ms, 19 s | 0.75589 V, after gmin stepping |
+| margin, ff_hot, -40 C, 1.08 V, seed 2 | 3 and 6 ms | led .op fell back twice; end of the 6 ms run taken (VK started settled in the drivers' run) |
+| margin, ff_hot, -40 C, 1.32 V, seed 6 | 3 ms | first .op stopped on a too small timestep (13 minutes with the retry); the tight .op gave a false point, the run-on followed; the bench passed its 20 minutes, so the retry was dropped |
+
+**Erase bench at the two corners that had not run** (benches/erase.py's
+main under spicerun.standalone, schematic, 2026-12-24) gave the figures in
+the table below.
+
+| Figure | ff_hot | fs_cold |
+|---|---|---|
+| lowest erasing code / trimmed code | 7 / 11 | 8 / 12 |
+| cells holding 1 (two patterns) | 512 | 512 |
+| erase time, worst pattern (ns) | 3.984 (all zeros) | 4.315 (all zeros) |
+| droop, checkerboard / all zeros (mV) | 28.5 / 59.1 | 20.0 / 50.2 |
+| well bias (mV) | 322.9 | 367.5 |
+| RAIL at code 15 (V) | -0.4443 | -0.5997 |
+| RAIL's highest point after release (V) | +0.0757 | -0.0001 |
+| run-ons of the settled state | 3 (codes 4, 11, 15) | 4 (codes 3, 7, 10, 15) |
+| CPU (s) | 2025 | 2153 |
+
+rail_limit is met at fs_cold by 0.3 mV only; the plan's budget (code 15 at
+least 10 mV short of -0.6 V) is missed there. At ff_hot RAIL rises to
++76 mV after release, as the plates rise before the holder ties it.
+
+The margin bench at ff_hot, -40 C (`signoff sim -j 2 signoff/gopzero.toml
+margin --corner ff_hot --samples 6`, schematic, 2026-12-24) gave 98.1,
+67.5, 84.2, 49.7, 94.3 and 106.4 mV at 1.08 V and 89.4, 57.0, 75.1 and
+42.1 mV at 1.32 V for seeds 1 to 4; seeds 2 (1.08 V), 5 and 6 (1.32 V)
+first stopped on the settled state. Run again after the fixes above, seed
+2 gave 67.5 mV and seed 5 84.1 mV; seed 6 ran out of the bench's time
+before the retry was dropped.
