@@ -47,25 +47,21 @@ The macro's pins are listed in the table below.
 
 Every figure below is from the schematic (no layout is drawn yet). No figure
 comes from an extracted layout or from the model, which is not built yet.
-The last whole sign-off run that finished (clean clone, 2026-12-24) was of
-the circuit before the 52 pF bank, the ready detector and the junction plate
-reference; the whole run of the present circuit was stopped after 66 minutes
-(doc/design-notes.md, section 19). The figures of the present circuit come
-from the benches named in the design notes, sections 16 to 20.
-The erase bench runs at every corner with the settled state of the kick
-block mended (section 20).
-signoff/pending lists every row not met, with its figure.
+The last whole sign-off run (clean clone of commit f71c199, 2026-12-25) ran
+past CI's 120 minutes; the figures below are from its run folders and from
+the benches named in the design notes, sections 16 to 21. signoff/pending
+lists every row not met, with its figure.
 
 | Row (the specification's limit) | Figure | Bench | Met |
 |---|---|---|---|
-| function_typical (1024 bits, tt) | 1024 before the new kick; not rerun as a whole | macro | yes, before |
-| function_corners (1024 bits) | 768 at ss_cold and sf_cold before the new kick; the erase now works there (erase bench), the macro was not rerun | macro | not shown |
+| function_typical (1024 bits, tt) | 1024 | macro | yes |
+| function_corners (1024 bits) | 1024 at ss_cold, ff_hot and fs_cold; at sf_cold the checkerboard run stopped on a too small timestep and its retry ran out of time (the inverse read 512 of 512) | macro | not shown at sf_cold |
 | erase_time (20 ns) | 7.26 ns at ss_cold, 5.80 ns at sf_cold, 4.98 ns at tt, 3.98 ns at ff_hot, 4.32 ns at fs_cold | erase | yes |
 | erase_holds_one (512) | 512 at every corner | erase | yes |
 | well_fbb (400 mV) | 367.5 mV at fs_cold, 322.9 mV at ff_hot, 300.3 mV at ss_cold | erase | yes |
 | rail_limit (-0.6 V) | -0.5997 V at fs_cold (0.3 mV inside), -0.589 V at ss_cold, -0.587 V at sf_cold, -0.550 V at tt, -0.444 V at ff_hot | erase | yes |
 | erase_energy (25 pJ, tt) | 20.9 pJ with the 52 pF bank and the first reference | erase | yes |
-| erase_margin (30 mV, 40 seeds) | lowest 42.5 mV at ff_hot (9 seeds), 62.9 mV at ss_cold (35), 65.7 mV at tt (31); some seeded runs stop | margin | not shown |
+| erase_margin (30 mV, 40 seeds) | lowest 42.5 mV at ff_hot, 42.8 at fs_cold, 59.4 at sf_cold, 62.9 at ss_cold, 65.7 at tt; ss_cold seed 16 rejected by the trim, ff_hot seed 40 without a settled state | margin | no |
 | read_access (4 ns) | 0.52 ns at ss_cold, -40 C | read | yes |
 | hold_snm (200 mV, mean - 3 sigma) | 184.2 mV at ff_hot, 125 C | snm | no |
 | standby_leakage (600 nA, ff_hot) | 2386 nA before the 52 pF bank, whose kick block alone draws 779 nA | leak | no |

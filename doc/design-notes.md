@@ -1026,3 +1026,51 @@ margin --corner ff_hot --samples 6`, schematic, 2026-12-24) gave 98.1,
 first stopped on the settled state. Run again after the fixes above, seed
 2 gave 67.5 mV and seed 5 84.1 mV; seed 6 ran out of the bench's time
 before the retry was dropped.
+
+## 21. The whole run of this step, and its time
+
+The whole CI on a clean clone of commit f71c199 (`HOME=$(mktemp -d) CI=true
+bash .ci/run`, 2026-12-25, 8 cores, started 00:19) ran past CI's 120
+minutes. pytest passed (73 and the back-to-back case as its listed miss,
+11.0 minutes). The figures it gave are in the table below (schematic).
+
+| Bench, corner | Figure |
+|---|---|
+| macro, tt / ss_cold / ff_hot / fs_cold | 1024 bits each: function_typical met, and function_corners at four corners |
+| macro, sf_cold | the inverse read 512 of 512; the checkerboard run stopped on a too small timestep at 350.6 ns (node clk, gear integration) as the tamper edge came, and its run again with trapezoidal integration was stopped by the bench's 90 minutes |
+| erase, every corner | 512 cells at 1; 3.98 to 7.26 ns; RAIL at code 15 -0.444 (ff_hot) to -0.5997 V (fs_cold) |
+| margin, 280 seeded runs | lowest 42.5 mV (ff_hot, 37 seeds), 42.8 (fs_cold, 40), 59.4 (sf_cold, 39), 62.9 (ss_cold, 37), 65.7 (tt, 39); at 1.32 V 45.9 (ss_cold, 37) and 49.0 (sf_cold, 33 when read) |
+| margin, runs without a value | ss_cold seed 16: rejected by the trim (its seeded drivers need a code past 11), holds 0; ff_hot seed 40: no settled state (the kick block's .op gives VREF 0.996 V, and 6 ms on VREF is 0.594 V, VK 0.790 V); six more stopped on the settled state |
+
+The six margin runs that stopped on the settled state were run again with
+the benches of the final commit (benches/margin.py in each run's folder with
+its own header and netlist, 2026-12-25): 85.3 to 102.3 mV, 39 to 53 s of CPU
+each. ff_hot seed 40 still stops.
+
+**What the run cost.** The per-bench shares are taken from the run folders'
+file times as in section 15 (wall time summed over each bench's folders
+while every core was busy, so shares of the machine rather than CPU
+seconds): macro 374.8 minutes (five folders, longest 81.1), margin 496.2
+(280 folders, longest 9.4), erase 130.9 (seven folders, longest 42.2),
+leak 18.8, read, snm, vkloop and vkstart under 4 each. Three causes:
+
+- The margin bench ran the kick block's .op twice and the drivers twice a
+  seed (about 100 s of its 150 s). Fix: the drivers take their own .op and
+  are led by the settled kick block only where a code starts off its plate
+  level (benches/margin.py). Seed 1 and 2 at tt gave the same margins as
+  before (122.9 and 91.0 mV) with no settle run, in 73 and 86 s of wall time
+  on a quieter machine; ss_cold seed 32 took 39 s of CPU.
+- The erase bench's trim search ran seven whole-macro runs in two rounds.
+  Fix: bisection, four runs in a row (five where only code 15 erases);
+  at ff_hot it found code 7 again in 488 s of CPU (`python3` on
+  erase.trim_search under spicerun.standalone, 2026-12-25); pytest checks
+  the search against known thresholds.
+- A whole-macro run now takes about 38 CPU-minutes (about 26 before the
+  52 pF bank, ready detector and junction reference), and one that stops
+  on a too small timestep starts again from 0 ns with trapezoidal
+  integration. Not mended: the macro bench stays the largest part of CI.
+
+KLU as ngspice's solver was tried on one 85 ns erase run (tt, code 13):
+128.6 s of CPU against 157.8 s, with one cell's flip moved in time; the
+kit's own .spiceinit warns that KLU does not yet work for every simulation,
+so it was not taken.
