@@ -55,18 +55,18 @@ lists every row not met, with its figure.
 | Row (the specification's limit) | Figure | Bench | Met |
 |---|---|---|---|
 | function_typical (1024 bits, tt) | 1024 | macro | yes |
-| function_corners (1024 bits) | 1024 at ss_cold, ff_hot and fs_cold; at sf_cold the checkerboard run stopped on a too small timestep and its retry ran out of time (the inverse read 512 of 512) | macro | not shown at sf_cold |
+| function_corners (1024 bits) | 1024 at ss_cold, ff_hot and fs_cold in the whole run; 1024 at sf_cold only with the checkerboard deck run alone (its retry ran out of the bench's time) | macro | not in sign-off at sf_cold |
 | erase_time (20 ns) | 7.26 ns at ss_cold, 5.80 ns at sf_cold, 4.98 ns at tt, 3.98 ns at ff_hot, 4.32 ns at fs_cold | erase | yes |
 | erase_holds_one (512) | 512 at every corner | erase | yes |
 | well_fbb (400 mV) | 367.5 mV at fs_cold, 322.9 mV at ff_hot, 300.3 mV at ss_cold | erase | yes |
 | rail_limit (-0.6 V) | -0.5997 V at fs_cold (0.3 mV inside), -0.589 V at ss_cold, -0.587 V at sf_cold, -0.550 V at tt, -0.444 V at ff_hot | erase | yes |
-| erase_energy (25 pJ, tt) | 20.9 pJ with the 52 pF bank and the first reference | erase | yes |
+| erase_energy (25 pJ, tt) | 19.16 pJ | erase | yes |
 | erase_margin (30 mV, 40 seeds) | lowest 42.5 mV at ff_hot, 42.8 at fs_cold, 59.4 at sf_cold, 62.9 at ss_cold, 65.7 at tt; ss_cold seed 16 rejected by the trim, ff_hot seed 40 without a settled state | margin | no |
 | read_access (4 ns) | 0.52 ns at ss_cold, -40 C | read | yes |
 | hold_snm (200 mV, mean - 3 sigma) | 184.2 mV at ff_hot, 125 C | snm | no |
 | standby_leakage (600 nA, ff_hot) | 2386 nA before the 52 pF bank, whose kick block alone draws 779 nA | leak | no |
-| vk_loop_stability (45 deg) | 16.8 deg at ff_hot in standby, 48.1 to 75.5 deg elsewhere | vkloop | no |
-| vk_startup | started at every corner, 1446 to 2667 us | vkstart | yes |
+| vk_loop_stability (45 deg) | 15.3 deg at ff_hot in standby, 33.5 deg at tt and 34.8 deg at sf_cold boosted | vkloop | no |
+| vk_startup | started at four corners; at fs_cold the run stopped on a too small timestep at 39 us in the last whole run | vkstart | not shown |
 | model_agreement, trim_code, logic and flow rows | not built yet | | no |
 
 The project adds rows of its own: kick_rail_leak (the column periphery's

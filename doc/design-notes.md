@@ -1030,16 +1030,25 @@ before the retry was dropped.
 ## 21. The whole run of this step, and its time
 
 The whole CI on a clean clone of commit f71c199 (`HOME=$(mktemp -d) CI=true
-bash .ci/run`, 2026-12-25, 8 cores, started 00:19) ran past CI's 120
-minutes. pytest passed (73 and the back-to-back case as its listed miss,
-11.0 minutes). The figures it gave are in the table below (schematic).
+bash .ci/run`, 2026-12-25, 8 cores) took 158.4 minutes of wall time and
+1,135 CPU-minutes (1,128.5 user, 6.5 system), past CI's 120 minutes, and
+ended SIGNOFF FAIL: function_corners (sf_cold) and vk_startup (fs_cold)
+gave no value and were not on the pending list. pytest passed (73 and the
+back-to-back case as its listed miss, 11.0 minutes). The figures it gave are
+in the table below (schematic).
 
 | Bench, corner | Figure |
 |---|---|
 | macro, tt / ss_cold / ff_hot / fs_cold | 1024 bits each: function_typical met, and function_corners at four corners |
-| macro, sf_cold | the inverse read 512 of 512; the checkerboard run stopped on a too small timestep at 350.6 ns (node clk, gear integration) as the tamper edge came, and its run again with trapezoidal integration was stopped by the bench's 90 minutes |
+| macro, sf_cold | the inverse read 512 of 512; the checkerboard run stopped on a too small timestep at 350.6 ns (node clk, gear integration) as the tamper edge came, and its run again with trapezoidal integration was stopped by the bench's 90 minutes; that deck run alone with trapezoidal integration (`ngspice -b` on it, 2026-12-25) read 512 of 512 in 1,516 s of CPU |
 | erase, every corner | 512 cells at 1; 3.98 to 7.26 ns; RAIL at code 15 -0.444 (ff_hot) to -0.5997 V (fs_cold) |
-| margin, 280 seeded runs | lowest 42.5 mV (ff_hot, 37 seeds), 42.8 (fs_cold, 40), 59.4 (sf_cold, 39), 62.9 (ss_cold, 37), 65.7 (tt, 39); at 1.32 V 45.9 (ss_cold, 37) and 49.0 (sf_cold, 33 when read) |
+| margin, 280 seeded runs | lowest 42.5 mV (ff_hot, 37 seeds), 42.8 (fs_cold, 40), 59.4 (sf_cold, 39), 62.9 (ss_cold, 37), 65.7 (tt, 39); at 1.32 V 45.9 (ss_cold, 37) and 49.0 (sf_cold, 39) |
+| erase at 1.32 V, -40 C | ss_cold 512 cells, 5.21 ns; sf_cold 512 cells, 4.21 ns: erase_holds_one_high_supply met |
+| erase_energy, tt | 19.16 pJ |
+| vkloop | 15.3 deg at ff_hot standby; boosted 33.5 deg at tt and 34.8 deg at sf_cold (64.8 and 63.1 in section 18's runs; the cause of the change was not traced); 46.0 to 77.0 elsewhere |
+| vkstart, fs_cold | stopped on a too small timestep at 39 us (node vdd); started at the other four corners |
+| leak, ff_hot | did not end within the bench's 30 minutes |
+| read | read_access 0.513 ns at ss_cold; read_access_mismatch: sf_cold, -40 C, seed 20 stopped in ngspice |
 | margin, runs without a value | ss_cold seed 16: rejected by the trim (its seeded drivers need a code past 11), holds 0; ff_hot seed 40: no settled state (the kick block's .op gives VREF 0.996 V, and 6 ms on VREF is 0.594 V, VK 0.790 V); six more stopped on the settled state |
 
 The six margin runs that stopped on the settled state were run again with
