@@ -152,7 +152,11 @@ def _settle(code, temp, vdd, name):
     # where that .op fails too, the end of the run is taken as it is
     for stop in RELAX_STOPS:
         ended = _relaxed(code, temp, vdd, "{}_relax{:g}".format(name, stop * 1e3), stop)
-        nodes = _operating_point(code, temp, vdd, "{}_led{:g}".format(name, stop * 1e3), ended)
+        try:
+            nodes = _operating_point(code, temp, vdd, "{}_led{:g}".format(name, stop * 1e3), ended)
+        except spicerun.SimulationError:
+            # the led .op itself stopped once (sf, 27 C, 1.08 V, a seeded run)
+            continue
         if settled(nodes):
             return nodes
     if settled(ended):

@@ -1054,7 +1054,9 @@ in the table below (schematic).
 The six margin runs that stopped on the settled state were run again with
 the benches of the final commit (benches/margin.py in each run's folder with
 its own header and netlist, 2026-12-25): 85.3 to 102.3 mV, 39 to 53 s of CPU
-each. ff_hot seed 40 still stops.
+each; sf_cold seed 23 at 1.32 V gave 88.0 mV. ff_hot seed 40 still stops.
+An .op led from the run-on that itself stops in ngspice (sf_cold seed 23 in
+the whole run) now counts as falling back, and the longer run-on follows.
 
 **What the run cost.** The per-bench shares are taken from the run folders'
 file times as in section 15 (wall time summed over each bench's folders
