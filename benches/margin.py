@@ -112,7 +112,11 @@ def drivers(temp, vdd, tag):
     # most .ops of the drivers land on the settled plate level by themselves;
     # where one stops on the reference's false point, the run is made again
     # led by the kick block's settled state (benches/settle.py)
-    runs = _drivers_run(temp, vdd, name, "")
+    try:
+        runs = _drivers_run(temp, vdd, name, "")
+    except spicerun.SimulationError:
+        # an unled .op can stop in ngspice as well (ff, -40 C, 1.32 V, a seeded run)
+        runs = None
     if runs is None:
         nodeset = settle.kick_nodeset("xkick", 15, temp, vdd, name=name + "_settle")
         nodeset = "\n".join(line for line in nodeset.splitlines() if ".xready." not in line)

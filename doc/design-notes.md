@@ -1025,7 +1025,11 @@ margin --corner ff_hot --samples 6`, schematic, 2026-12-24) gave 98.1,
 42.1 mV at 1.32 V for seeds 1 to 4; seeds 2 (1.08 V), 5 and 6 (1.32 V)
 first stopped on the settled state. Run again after the fixes above, seed
 2 gave 67.5 mV and seed 5 84.1 mV; seed 6 ran out of the bench's time
-before the retry was dropped.
+before the retry was dropped. With the margin drivers of section 21 (their
+own .op first) the six seeds at 1.32 V (`signoff sim -j 3
+signoff/gopzero.toml margin --corner ff_hot --samples 6 --at temp=-40 --at
+vdd=1.32`, 2026-12-25) gave 89.4, 57.0, 75.1, 42.1, 84.1 and 97.4 mV with
+no settle run.
 
 ## 21. The whole run of this step, and its time
 
@@ -1056,7 +1060,8 @@ the benches of the final commit (benches/margin.py in each run's folder with
 its own header and netlist, 2026-12-25): 85.3 to 102.3 mV, 39 to 53 s of CPU
 each; sf_cold seed 23 at 1.32 V gave 88.0 mV. ff_hot seed 40 still stops.
 An .op led from the run-on that itself stops in ngspice (sf_cold seed 23 in
-the whole run) now counts as falling back, and the longer run-on follows.
+the whole run) now counts as falling back, and the longer run-on follows;
+a drivers' .op that stops in ngspice is followed by the led run.
 
 **What the run cost.** The per-bench shares are taken from the run folders'
 file times as in section 15 (wall time summed over each bench's folders
