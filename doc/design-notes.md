@@ -1090,3 +1090,12 @@ KLU as ngspice's solver was tried on one 85 ns erase run (tt, code 13):
 128.6 s of CPU against 157.8 s, with one cell's flip moved in time; the
 kit's own .spiceinit warns that KLU does not yet work for every simulation,
 so it was not taken.
+
+One whole-macro run alone on a quiet machine (the checkerboard deck of the
+whole run at tt, `ngspice -b` on it, 2026-12-25) took 1,506 s of CPU with
+gear integration and 1,227 s with trapezoidal integration, both reading
+512 of 512 bits; the sf_cold deck, which stops under gear, ran through with
+trapezoidal integration in 1,516 s. Trapezoidal integration for every macro
+run would save about a fifth of the macro bench and its restarts, but it
+was not run at the other corners, so the benches keep gear with the
+trapezoidal retry.
