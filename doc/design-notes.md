@@ -1081,10 +1081,9 @@ leak 18.8, read, snm, vkloop and vkstart under 4 each. Three causes:
   at ff_hot it found code 7 again in 488 s of CPU (`python3` on
   erase.trim_search under spicerun.standalone, 2026-12-25); pytest checks
   the search against known thresholds.
-- A whole-macro run now takes about 38 CPU-minutes (about 26 before the
-  52 pF bank, ready detector and junction reference), and one that stops
-  on a too small timestep starts again from 0 ns with trapezoidal
-  integration. Not mended: the macro bench stays the largest part of CI.
+- A whole-macro run takes about 25 CPU-minutes alone (1,506 s at tt,
+  below), ten in a whole run, and one that stops on a too small timestep
+  starts again from 0 ns with trapezoidal integration. Not mended: the macro bench stays the largest part of CI.
 
 KLU as ngspice's solver was tried on one 85 ns erase run (tt, code 13):
 128.6 s of CPU against 157.8 s, with one cell's flip moved in time; the
