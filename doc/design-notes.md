@@ -1098,3 +1098,22 @@ trapezoidal integration in 1,516 s. Trapezoidal integration for every macro
 run would save about a fifth of the macro bench and its restarts, but it
 was not run at the other corners, so the benches keep gear with the
 trapezoidal retry.
+
+Failures of this run not mended, with what is known of each:
+
+- **vk_startup at fs_cold.** The 4 ms start-up run of benches/vkstart.sp
+  stops on a too small timestep at 39 us (node vdd, supply near 0.45 V),
+  shown by the whole run and again by `signoff sim signoff/gopzero.toml
+  vkstart --corner fs_cold` (2026-12-25); with trapezoidal integration it
+  stops at 23 us. Section 18's run of the same corner started at 1446 us,
+  before the ready detector was joined to the start-up bench. Cause not
+  found; pending.
+- **The macro at sf_cold.** The checkerboard run stops under gear at
+  350.6 ns (node clk) as the tamper edge arrives; the retry from 0 ns with
+  trapezoidal integration does not fit the bench's 90 minutes in a busy
+  whole run. Cause of the stop not found; pending with the 1024 bits the
+  deck reads when run alone.
+- **Two margin seeds.** ss_cold seed 16: its seeded kick drivers need a
+  code past 11 at the trim point, so the part is rejected and the cell is
+  not erased at the trimmed code; ff_hot seed 40: the kick block's .op lands
+  at VREF 0.996 V and 6 ms on is still moving. Neither is mended; pending.
