@@ -1105,9 +1105,8 @@ Failures of this run not mended, with what is known of each:
   stops on a too small timestep at 39 us (node vdd, supply near 0.45 V),
   shown by the whole run and again by `signoff sim signoff/gopzero.toml
   vkstart --corner fs_cold` (2026-12-25); with trapezoidal integration it
-  stops at 23 us. Section 18's run of the same corner started at 1446 us,
-  before the ready detector was joined to the start-up bench. Cause not
-  found; pending.
+  stops at 23 us. Section 18's run of the same corner started at 1446 us;
+  what changed since was not traced. Cause not found; pending.
 - **The macro at sf_cold.** The checkerboard run stops under gear at
   350.6 ns (node clk) as the tamper edge arrives; the retry from 0 ns with
   trapezoidal integration does not fit the bench's 90 minutes in a busy
