@@ -6,13 +6,16 @@
 and well drivers' waveforms at the corner, scaled for a bisection.
 
 The kick block and the well driver run on the array's RAIL and NWE load at
-code 0 and code 15, at the trim point (27 C, 1.08 V) and at the row's
-temperature and supply; depth is linear in the code between them. The
-trimmed code is found as the production trim finds it, on nominal devices:
-the shallowest kick that flips a cell without mismatch at the trim point,
-the first code at least that deep, plus four. It is therefore the same in
-every seed of a corner. margin_mv is the trimmed code's depth at the row's
-point less the shallowest kick that flips the seeded cell there.
+the trim point (27 C, 1.08 V) at codes 0 and 15; depth is linear in the code
+between them. The trimmed code is found as the production trim finds it, on
+nominal devices: the shallowest kick that flips a cell without mismatch at
+the trim point, the first code at least that deep, plus four. It is
+therefore the same in every seed of a corner unless the seed's own drivers
+move the depth line. The drivers then run once more at the row's
+temperature and supply at the trimmed code itself: margin_mv is that
+code's depth there less the shallowest kick that flips the seeded cell.
+On ss and sf parts at -40 C the same is done once more at 1.32 V, the code
+held (margin_high_supply_mv).
 """
 
 import math
@@ -31,27 +34,28 @@ ERASE_AT, KICK_AT, HOLD_END, KICK_END, STOP = 1e-9, 4e-9, 30e-9, 32e-9, 60e-9
 LOW, HIGH = 0.15, 0.65
 RESOLUTION = 0.002
 LAST_TRIM_CODE = 11
+HIGH_SUPPLY = 1.32
 
 # ---- array load ---------------------------------------------------------------
 # RAIL and NWE of the 16 x 16 array with every cell at 1, from a 0.5 V ramp at
 # tt (schematic): 1.22 pF and 0.175 pF. The all-zero flip charge is not in it.
 RAIL_LOAD, WELL_LOAD = "1.22p", "0.175p"
 
-DRIVERS = """* margin: kick and well drivers, codes 0 and 15
+DRIVERS = """* margin: kick and well drivers, codes {codes}
 {header}
 {netlist}
 .include {root}/spice/kick.spice
-.param code_bit=0
+{options}
+{params}
 vdd vdd 0 {{vdd}}
 vera ee 0 pwl(0 0 {erase} 0 {erase_up} {{vdd}})
 vhold hh 0 pwl(0 0 {erase} 0 {erase_up} {{vdd}} {hold_end} {{vdd}} {hold_down} 0)
 vkick kk 0 pwl(0 0 {kick} 0 {kick_up} {{vdd}} {kick_end} {{vdd}} {kick_down} 0)
-vtrim tt 0 {{code_bit*vdd}}
 rera ee erase 200
 rhold hh holdoff 200
 rkick kk kick 200
-rtrim tt trim 200
-xkick kick holdoff trim trim trim trim rail rdy vdd 0 kick
+{trims}
+xkick kick holdoff t0 t1 t2 t3 rail rdy vdd 0 kick
 .ic v(xkick.xready.q)={{vdd}} v(xkick.xready.qb)=0 v(xkick.xready.tm)={{vdd}}
 {nodeset}
 xwell kick erase nwe vdd 0 welldrv
@@ -60,15 +64,20 @@ cwell nwe 0 {well_load}
 .control
 set num_threads=1
 save v(rail) v(nwe) v(xkick.vk) v(xkick.vref)
-tran 0.05n {stop} 0 0.2n
-wrdata {name}_c0.txt v(rail) v(nwe) v(xkick.vk) v(xkick.vref)
-alterparam code_bit=1
-reset
-tran 0.05n {stop} 0 0.2n
-wrdata {name}_c15.txt v(rail) v(nwe) v(xkick.vk) v(xkick.vref)
+{runs}
 .endc
 .end
 """
+
+# the trim code's four bits, each a bench source through 200 ohm
+TRIMS = "\n".join("vt{b} st{b} 0 {{b{b}*vdd}}\nrt{b} st{b} t{b} 200".format(b=b) for b in range(4))
+RUN = "tran 0.05n {stop} 0 0.2n\nwrdata {name}_c{code}.txt v(rail) v(nwe) v(xkick.vk) v(xkick.vref)"
+# gmin stepping fails on the kick block's .op and costs about 3 s a run
+# before source stepping finds the point; the first try goes straight to it.
+# Source stepping alone lands on the reference's false point more often (19
+# of 60 grid points against 8, design notes section 22); those runs go on to
+# the led run below.
+SOURCE_STEPPING = ".option gminsteps=0"
 
 CELL = """* margin: one cell, kick {depth:.4f} V
 {header}
@@ -106,36 +115,49 @@ def nominal_cell():
     return body
 
 
-def drivers(temp, vdd, tag):
-    """RAIL and NWE of the kick and well drivers at codes 0 and 15: two (time, rail, nwe)."""
+def bits(code):
+    return {"b{}".format(b): (code >> b) & 1 for b in range(4)}
+
+
+def drivers(temp, vdd, tag, codes):
+    """RAIL and NWE of the kick and well drivers at each code: a list of (time, rail, nwe)."""
     name = "drivers_{}".format(tag)
     # most .ops of the drivers land on the settled plate level by themselves;
     # where one stops on the reference's false point, the run is made again
     # led by the kick block's settled state (benches/settle.py)
     try:
-        runs = _drivers_run(temp, vdd, name, "")
+        runs = _drivers_run(temp, vdd, name, codes, SOURCE_STEPPING, "")
     except spicerun.SimulationError:
         # an unled .op can stop in ngspice as well (ff, -40 C, 1.32 V, a seeded run)
         runs = None
     if runs is None:
-        nodeset = settle.kick_nodeset("xkick", 15, temp, vdd, name=name + "_settle")
+        nodeset = settle.kick_nodeset("xkick", codes[-1], temp, vdd, name=name + "_settle")
         nodeset = "\n".join(line for line in nodeset.splitlines() if ".xready." not in line)
-        runs = _drivers_run(temp, vdd, name + "_led", nodeset)
+        runs = _drivers_run(temp, vdd, name + "_led", codes, "", nodeset)
     if runs is None:
         raise spicerun.SimulationError("{}: the plate level did not start settled".format(name))
     return runs
 
 
-def _drivers_run(temp, vdd, name, nodeset):
+def _drivers_run(temp, vdd, name, codes, options, nodeset):
     """The drivers' runs, or None where a code's run did not start with VREF and VK settled."""
+    steps = []
+    for k, code in enumerate(codes):
+        if k:
+            steps += ["alterparam {}={}".format(key, value) for key, value in bits(code).items()]
+            steps.append("reset")
+        steps.append(RUN.format(stop=STOP, name=name, code=code))
+    params = ".param " + " ".join("{}={}".format(key, value) for key, value in bits(codes[0]).items())
     deck = DRIVERS.format(header=spicerun.header(temp, vdd), netlist=spicerun.netlist(), nodeset=nodeset,
-                          root=spicerun.ROOT, erase=ERASE_AT, erase_up=ERASE_AT + 0.1e-9,
+                          root=spicerun.ROOT, options=options, params=params, trims=TRIMS,
+                          codes=" ".join(str(code) for code in codes), runs="\n".join(steps),
+                          erase=ERASE_AT, erase_up=ERASE_AT + 0.1e-9,
                           kick=KICK_AT, kick_up=KICK_AT + 0.1e-9, hold_end=HOLD_END,
                           hold_down=HOLD_END + 0.1e-9, kick_end=KICK_END, kick_down=KICK_END + 0.1e-9,
-                          rail_load=RAIL_LOAD, well_load=WELL_LOAD, stop=STOP, name=name)
+                          rail_load=RAIL_LOAD, well_load=WELL_LOAD)
     spicerun.run(deck, name)
     runs = []
-    for code in (0, 15):
+    for code in codes:
         path = os.path.join(spicerun.folder(), "{}_c{}.txt".format(name, code))
         time, v = crossing.read_wrdata(path, ["rail", "nwe", "vk", "vref"])
         if not settle.settled({"vk": v["vk"][0], "vref": v["vref"][0]}):
@@ -179,23 +201,24 @@ def pwl(time, values, scale=1.0, offset=0.0):
 
 
 class Point:
-    """The drivers' waveforms at one temperature and supply."""
+    """The drivers' waveforms at one temperature and supply, at the given codes.
 
-    def __init__(self, temp, vdd, tag):
+    The cell is driven by the last code's waveforms, scaled to each kick.
+    """
+
+    def __init__(self, temp, vdd, tag, codes):
         self.temp, self.vdd = temp, vdd
-        shallow, (self.time, self.rail, self.well) = drivers(temp, vdd, tag)
-        self.depth15 = kick_depth(self.time, self.rail)
-        self.depth0, self.step = depth_line(kick_depth(shallow[0], shallow[1]), self.depth15)
-
-    def depth(self, code):
-        return self.depth0 + self.step * code
+        runs = drivers(temp, vdd, tag, codes)
+        self.depths = [kick_depth(time, rail) for time, rail, _ in runs]
+        self.time, self.rail, self.well = runs[-1]
+        self.recorded = self.depths[-1]
 
     def flips(self, depth, cell, name):
         """True when the cell flips during the kick and holds 1 after release."""
         rest = float(self.rail[0])
         deck = CELL.format(depth=depth, header=spicerun.header(self.temp, self.vdd),
                            netlist=spicerun.netlist(), nominal=nominal_cell(),
-                           rail=pwl(self.time, self.rail, depth / self.depth15, rest),
+                           rail=pwl(self.time, self.rail, depth / self.recorded, rest),
                            well=pwl(self.time, self.well), cell=cell, stop=STOP, name=name)
         spicerun.run(deck, name)
         time, v = crossing.read_wrdata(os.path.join(spicerun.folder(), name + ".txt"), ["q"])
@@ -220,19 +243,17 @@ class Point:
 
 def main():
     temp, vdd = spicerun.corner_temp(), spicerun.corner_vdd()
-    trim = Point(TRIM_TEMP, TRIM_VDD, "trim")
-    row = Point(temp, vdd, "row")
-    print("depth_code0_trim_mv = {:.1f}".format(trim.depth0 * 1e3))
-    print("depth_lsb_trim_mv = {:.2f}".format(trim.step * 1e3))
-    print("depth_code0_mv = {:.1f}".format(row.depth0 * 1e3))
-    print("depth_lsb_mv = {:.2f}".format(row.step * 1e3))
+    trim = Point(TRIM_TEMP, TRIM_VDD, "trim", (0, 15))
+    depth0, step = depth_line(*trim.depths)
+    print("depth_code0_trim_mv = {:.1f}".format(depth0 * 1e3))
+    print("depth_lsb_trim_mv = {:.2f}".format(step * 1e3))
 
     warm = trim.shallowest("bitcell_nominal", "warm")
     if warm is None:
         print("holds_one = 0")
         print("no kick up to {} V flips the nominal cell at 27 C: no trim".format(HIGH), file=sys.stderr)
         return
-    code = trimmed_code(warm, trim.depth0, trim.step)
+    code = trimmed_code(warm, depth0, step)
     print("flip_warm_nominal_mv = {:.1f}".format(warm * 1e3))
     if code is None:
         print("trim_rejected = 1")
@@ -242,17 +263,36 @@ def main():
         return
     print("trim_rejected = 0")
     print("trim_code = {}".format(code))
-    print("trimmed_depth_mv = {:.1f}".format(row.depth(code) * 1e3))
 
-    holds = row.flips(row.depth(code), "bitcell", "trimmed")
-    print("holds_one = {}".format(int(holds)))
-    cold = row.shallowest("bitcell", "cold")
+    row_margin(temp, vdd, code, "row", "")
+    if high_supply_too(temp, vdd):
+        row_margin(temp, HIGH_SUPPLY, code, "hv", "_high_supply")
+
+
+def high_supply_too(temp, vdd):
+    """Slow-n parts at -40 C run the row again at the top of the supply range.
+
+    The code is trimmed at 1.08 V and held over supply; at 1.32 V the right
+    pull-up is strongest (project row erase_margin_high_supply). The same
+    seed, trim and code serve both supplies.
+    """
+    return temp <= -40 and vdd < HIGH_SUPPLY and os.environ.get("SIGNOFF_PROCESS") in ("ss", "sf")
+
+
+def row_margin(temp, vdd, code, tag, suffix):
+    """The trimmed code's kick at (temp, vdd) less the shallowest that flips the seeded cell."""
+    point = Point(temp, vdd, tag, (code,))
+    depth = point.recorded
+    print("trimmed_depth{}_mv = {:.1f}".format(suffix, depth * 1e3))
+    holds = point.flips(depth, "bitcell", tag + "_trimmed")
+    print("holds_one{} = {}".format(suffix, int(holds)))
+    cold = point.shallowest("bitcell", tag + "_cold")
     if cold is None:
-        print("no kick up to {} V flips the cell at {:g} C: no margin".format(HIGH, temp), file=sys.stderr)
+        print("no kick up to {} V flips the cell at {:g} C, {:g} V: no margin".format(HIGH, temp, vdd),
+              file=sys.stderr)
         return
-    print("flip_mv = {:.1f}".format(cold * 1e3))
-    print("margin_mv = {:.1f}".format((row.depth(code) - cold) * 1e3))
-
+    print("flip{}_mv = {:.1f}".format(suffix, cold * 1e3))
+    print("margin{}_mv = {:.1f}".format(suffix, (depth - cold) * 1e3))
 
 if __name__ == "__main__":
     spicerun.bench_main(main, "margin")
