@@ -12,6 +12,11 @@
 .include $ROOT/benches/ic/arr_zeros.inc
 .include $ROOT/benches/ic/arr1_ones.inc
 
+* The .op starts from the cells' .ic and the bitlines' precharge level. Its
+* gmin stepping did not end within the bench's 30 minutes at ff_hot; source
+* stepping alone finds the point in a few minutes.
+.option gminsteps=0
+
 * ---- copy 0: all 0 --------------------------------------------------------
 vdd0 vdd0 0 {vdd}
 xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -137,6 +142,11 @@ meas tran i1 avg i(vdd1) from=4u to=5u
 meas tran bl0_early find v(bl0_0) at=4u
 meas tran bl0_late find v(bl0_0) at=5u
 meas tran blb1_late find v(blb1_0) at=5u
+* the plate reference's state: a false .op point would sit with VREF low
+meas tran vref0 find v(xkick0.vref) at=5u
+meas tran vk0 find v(xkick0.vk) at=5u
+meas tran vref1 find v(xkick1.vref) at=5u
+meas tran vk1 find v(xkick1.vk) at=5u
 let zeros_na = -i0 * 1e9
 let ones_na = -i1 * 1e9
 let standby = max(zeros_na, ones_na)
@@ -147,5 +157,9 @@ echo "standby_na = $&standby"
 echo "bitline_zeros_v = $&bl0_late"
 echo "bitline_ones_v = $&blb1_late"
 echo "bitline_drift_mv = $&drift_mv"
+echo "vref_zeros_v = $&vref0"
+echo "vk_zeros_v = $&vk0"
+echo "vref_ones_v = $&vref1"
+echo "vk_ones_v = $&vk1"
 .endc
 .end
