@@ -15,7 +15,7 @@ vkstart: power-up of the plate reference and VK from VDD at 0 V
 * default abstol of 1 pA is a large part of a branch current. With the defaults
 * the cold ramps stopped on a too small timestep near 0.45 V of supply (tt, ss
 * and fs), and the spot they stopped at moved with any change of the deck.
-.option reltol=1e-4 abstol=1e-13 chgtol=1e-16
+.option reltol=1e-4 abstol=1e-13 chgtol=1e-16 method=trap
 
 * ---- supply and pins ------------------------------------------------------------
 * supply node with the macro's own decoupling
@@ -34,7 +34,15 @@ xk kick holdoff code code code code rail rdy vdd 0 kick
 .control
 set num_threads=1
 save v(xk.vref) v(xk.vk) v(vdd)
-tran 100n 4m 0 2u
+* Trapezoidal integration with a 0.5 us step limit. Two events switch fast
+* inside the slow ramp: at fs_cold the boost chain of the reference (X, BN0,
+* BOOSTN, BOOST) as VDD passes about 0.5 V, BOOST at about 30 mV/ns; at
+* sf_cold the ready detector's timer node Z through its inverter at 153 us.
+* Taken from a step of 0.5 to 2 us, Newton converged at no smaller step:
+* gear stopped at fs_cold with a 2 or 1 us limit and at sf_cold with 0.5 us,
+* trapezoidal integration with 2 us at tt, sf_cold and fs_cold; with 0.5 us
+* it ran through at every corner (design notes, section 22).
+tran 100n 4m 0 0.5u
 
 * ---- settled levels and bands
 meas tran vref_end avg v(xk.vref) from=3.8m to=4m
