@@ -53,8 +53,10 @@ def code_levels(code):
 
 
 def simulate(waves, initial, vectors, stop, name, pattern="zeros", step="0.05n", largest="0.1n",
-             minutes=60, temp=None, vdd=None, ramp=None):
+             minutes=60, temp=None, vdd=None, ramp=None, method=None):
     """Runs the macro with its bench and returns (time, {vector: values}).
+
+    method (gear or trap) overrides the header's integration method.
 
     Vectors are node names, or i(source) for a bench source's current. With
     ramp, the run is a power-up from 0 V: no stored cells, no settled kick block.
@@ -69,6 +71,7 @@ def simulate(waves, initial, vectors, stop, name, pattern="zeros", step="0.05n",
     text = "\n".join([
         "* {}".format(name),
         spicerun.header(temp, vdd),
+        ".option method={}".format(method) if method else "",
         spicerun.macro_includes(),
         "" if ramp else ".include {}/benches/ic/top_{}.inc".format(spicerun.ROOT, pattern),
         settled,

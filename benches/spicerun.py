@@ -76,21 +76,39 @@ def macro_includes():
 def run(deck, name, minutes=20):
     """Runs one deck in the bench's folder; returns ngspice's output.
 
-    A run that stops on 'timestep too small' under gear integration is run
-    once more with trapezoidal integration: the whole macro does so at a few
-    corners as a cell flips or a Schmitt trigger switches (design notes,
-    section 3). Both logs are kept. An .op alone is not run again: its
-    transient fallback stopping on a too small timestep is not a matter of
-    integration method (a seeded kick block's .op spent 7 minutes each way).
+    A transient run that stops on 'timestep too small' is run once more with
+    the other integration method (gear for trapezoidal, trapezoidal for gear):
+    the whole macro stopped so under gear at a few corners as cells flip in
+    the kick (design notes, sections 3 and 22). Both logs are kept. An .op
+    alone is not run again: its transient fallback stopping on a too small
+    timestep is not a matter of integration method (a seeded kick block's
+    .op spent 7 minutes each way).
     """
     output = _run_once(deck, name, minutes)
     transient = re.search(r"(?im)^\s*\.?tran\s", deck)
-    if output is None and transient and re.search(r"(?m)^\.option.*method=gear", deck):
-        trap = re.sub(r"(?m)^(\.option.*)method=gear", r"\1method=trap", deck)
-        output = _run_once(trap, name + "_trap", minutes)
+    if output is None and transient:
+        other = other_method(deck)
+        if other is not None:
+            method, text = other
+            output = _run_once(text, "{}_{}".format(name, method), minutes)
     if output is None:
         raise SimulationError("{}: ngspice failed, see {}.log".format(name, name))
     return output
+
+
+def other_method(deck):
+    """(method, deck) with the integration method in force swapped, or None.
+
+    The method in force is the last .option line's method= (a deck's own line
+    after signoff's header overrides it).
+    """
+    found = list(re.finditer(r"(?im)^\.options?\b.*?\bmethod=(gear|trap)\b", deck))
+    if not found:
+        return None
+    last = found[-1]
+    method = "trap" if last.group(1).lower() == "gear" else "gear"
+    start, end = last.span(1)
+    return method, deck[:start] + method + deck[end:]
 
 
 def _run_once(deck, name, minutes):
