@@ -10,6 +10,8 @@
    among ones, at the trimmed code: erase time, cells holding 1 after
    release, well bias, energy and device stress (worst of the patterns).
 3. All ones at code 15: the deepest rail.
+4. On slow-n parts at -40 C, the four patterns again at 1.32 V with the code
+   held: cells_one_high_supply.
 """
 
 import concurrent.futures
@@ -30,10 +32,13 @@ ROWS = COLUMNS = 16
 CELLS = ["xtop.xarray.xr{}c{}".format(r, c) for r in range(ROWS) for c in range(COLUMNS)]
 PATTERNS = ["checker", "inverse", "zeros", "onezero"]
 TRIM_TEMP, TRIM_VDD = 27.0, 1.08
+HIGH_SUPPLY = 1.32
 
 
 def simulate(pattern, code, temp=None, vdd=None, stop=STOP):
     tag = "erase_{}_{}_{:g}_{:.0f}".format(pattern, code, 0 if temp is None else temp, stop * 1e9)
+    if vdd is not None:
+        tag += "_{:g}v".format(vdd)
     waves = {"TAMPER": [(TAMPER_AT, 1), (TAMPER_AT + 3e-9, 0)]}
     initial = {"CEN": 1, "WEN": 1}
     initial.update(macro_pins.code_levels(code))
@@ -129,13 +134,23 @@ def cells_one(failing):
 
 
 def one_run(args):
-    pattern, code, stop = args
-    time, v = simulate(pattern, code, stop=stop)
-    return judge(time, v, spicerun.corner_vdd())
+    pattern, code, stop, vdd = args
+    time, v = simulate(pattern, code, vdd=vdd, stop=stop)
+    return judge(time, v, spicerun.corner_vdd() if vdd is None else vdd)
+
+
+def high_supply_too(temp, vdd):
+    """Slow-n parts at -40 C erase again at the top of the supply range.
+
+    The code is trimmed at 1.08 V and held over supply; at 1.32 V the right
+    pull-up is strongest (project row erase_holds_one_high_supply). The same
+    trim serves both supplies.
+    """
+    return temp <= -40 and vdd < HIGH_SUPPLY and os.environ.get("SIGNOFF_PROCESS") in ("ss", "sf")
 
 
 def main():
-    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=9) as pool:
         lowest = trim_search()
         if lowest is None:
             print("trim_rejected = 1")
@@ -145,10 +160,13 @@ def main():
             print("trim_lowest_code = {}".format(lowest))
             code = min(lowest + 4, 15)
         print("trim_code = {}".format(code))
-        runs = [(pattern, code, STOP) for pattern in PATTERNS] + [("ones", 15, STOP)]
+        runs = [(pattern, code, STOP, None) for pattern in PATTERNS] + [("ones", 15, STOP, None)]
+        high = high_supply_too(spicerun.corner_temp(), spicerun.corner_vdd())
+        if high:
+            runs += [(pattern, code, STOP, HIGH_SUPPLY) for pattern in PATTERNS]
         # the energy row is stated at typical only
         if os.environ.get("SIGNOFF_CORNER") == "tt":
-            runs.append(("checker", code, ENERGY_STOP))
+            runs.append(("checker", code, ENERGY_STOP, None))
         results = list(pool.map(one_run, runs))
 
     worst = {"seconds": 0.0, "well_fbb": 0.0, "vds": 0.0, "vgs": 0.0}
@@ -164,12 +182,19 @@ def main():
     print("cells_one = {}".format(cells_one([figures["failing"] for figures in results[:len(PATTERNS)]])))
     print("time_ns = {:.3f}".format(worst["seconds"] * 1e9))
     print("well_fbb_mv = {:.1f}".format(worst["well_fbb"] * 1e3))
-    if len(results) > len(PATTERNS) + 1:
+    if high:
+        raised = results[len(PATTERNS) + 1:2 * len(PATTERNS) + 1]
+        for pattern, figures in zip(PATTERNS, raised):
+            print("time_{}_high_supply_ns = {:.3f}".format(pattern, figures["seconds"] * 1e9))
+            print("failing_{}_high_supply = {}".format(pattern, figures["failing"]))
+        print("cells_one_high_supply = {}".format(cells_one([figures["failing"] for figures in raised])))
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
         print("energy_pj = {:.3f}".format(results[-1]["energy"] * 1e12))
     print("rail_min_v = {:.4f}".format(deepest["rail_min"]))
     print("rail_release_max_v = {:.4f}".format(deepest["rail_after"]))
-    print("stress_vds_v = {:.3f}".format(max(worst["vds"], deepest["vds"])))
-    print("stress_vgs_v = {:.3f}".format(max(worst["vgs"], deepest["vgs"])))
+    # every run, the raised supply's too
+    print("stress_vds_v = {:.3f}".format(max(figures["vds"] for figures in results)))
+    print("stress_vgs_v = {:.3f}".format(max(figures["vgs"] for figures in results)))
 
 
 if __name__ == "__main__":
