@@ -38,7 +38,11 @@ sim: netlist
 	signoff sim signoff/gopzero.toml macro --corner tt
 
 # ---- what CI runs ---------------------------------------------------------------
-test: netlist generated pytest signoff
+# pytest and signoff run side by side: pytest's longest cases hold a few cores
+# for minutes while the rest would stand idle. Each one's output is printed
+# whole when it ends.
+test: netlist generated
+	@$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -n auto

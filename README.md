@@ -87,8 +87,8 @@ the stored 0 flips about 1 ns after the kick.
 Two commands cover the work:
 
 - `make sim` runs the macro bench at typical (`signoff sim signoff/gopzero.toml macro --corner tt`).
-- `make test` runs what CI runs: the netlists, the generator checks, pytest
-  and `signoff run` on each configuration in signoff/.
+- `make test` runs what CI runs: the netlists, the generator checks, then
+  pytest side by side with `signoff run` on each configuration in signoff/.
 
 Two longer sweeps stay outside CI, and their results are in
 doc/design-notes.md: `make crossings` runs the short benches at the crossings
