@@ -160,7 +160,7 @@ def _drivers_run(temp, vdd, name, codes, options, nodeset):
     for code in codes:
         path = os.path.join(spicerun.folder(), "{}_c{}.txt".format(name, code))
         time, v = crossing.read_wrdata(path, ["rail", "nwe", "vk", "vref"])
-        if not settle.settled({"vk": v["vk"][0], "vref": v["vref"][0]}):
+        if not settle.settled({"vk": v["vk"][0], "vref": v["vref"][0]}, temp):
             return None
         runs.append((time, v["rail"], v["nwe"]))
     return runs

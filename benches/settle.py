@@ -54,7 +54,13 @@ RELAX = "set filetype=ascii\ntran 1u {stop} {start} 2u\nwrite {raw}"
 # settled state has V_K ready and the timer run out.
 READY = {"xready.q": "{vdd}", "xready.qb": "0", "xready.tm": "{vdd}"}
 
-LOWEST_VREF = 0.5
+# The settled VREF lies on a line in temperature: 0.758 V at -40 C and
+# 0.615 V at 125 C (the reference's own .op, nominal, 1.08 V; 0.70-0.72 V at
+# 27 C), and 686 seeded driver runs of the margin bench started within -4 %
+# and +6 % of it. False points sit 16 % or more off it, below and above
+# (VREF 0.626 V at -40 C, 0.843 V at 27 C, design notes section 22).
+VREF_AT_MINUS40, VREF_SLOPE = 0.758, -0.000867
+VREF_BAND = 0.08
 # the core rings with about 1.5 ms period as it leaves the false point; 3 ms
 # brought all but one case tried within Newton's reach of the settled state
 RELAX_STOPS = (3e-3, 6e-3)
@@ -113,11 +119,18 @@ def _relaxed(code, temp, vdd, name, stop):
     return last_point(os.path.join(spicerun.folder(), raw))
 
 
-def settled(nodes):
+def expected_vref(temp):
+    """The settled plate reference at a temperature (C), from the line above."""
+    return VREF_AT_MINUS40 + VREF_SLOPE * (temp + 40.0)
+
+
+def settled(nodes, temp):
+    """True when VREF lies within the band about its line and VK follows it."""
     vref, vk = nodes.get("vref"), nodes.get("vk")
     if vref is None or vk is None:
         raise spicerun.SimulationError("the kick block's state has no VREF or VK")
-    return vref > LOWEST_VREF and abs(vk - vref) < VK_TOLERANCE * vref
+    expected = expected_vref(temp)
+    return abs(vref - expected) < VREF_BAND * expected and abs(vk - vref) < VK_TOLERANCE * vref
 
 
 # states worked out in this process, and a lock for each, so that runs of a
@@ -139,13 +152,14 @@ def kick_state(code, temp=None, vdd=None, name="settle"):
 
 
 def _settle(code, temp, vdd, name):
+    celsius = spicerun.corner_temp() if temp is None else temp
     try:
         nodes = _operating_point(code, temp, vdd, name)
     except spicerun.SimulationError:
         # one seeded .op in twelve stopped on a too small timestep in its
         # transient fallback (ff, -40 C, 1.32 V); with the tight tolerances it ran
         nodes = _operating_point(code, temp, vdd, name + "_tight", tight=True)
-    if settled(nodes):
+    if settled(nodes, celsius):
         return nodes
     # an .op led from 3 ms on still fell back to the false point once in six
     # seeded runs (ff, -40 C, 1.08 V): the block then runs twice as long, and
@@ -157,9 +171,9 @@ def _settle(code, temp, vdd, name):
         except spicerun.SimulationError:
             # the led .op itself stopped once (sf, 27 C, 1.08 V, a seeded run)
             continue
-        if settled(nodes):
+        if settled(nodes, celsius):
             return nodes
-    if settled(ended):
+    if settled(ended, celsius):
         return ended
     raise spicerun.SimulationError("the kick block did not settle: VREF {:.4f} V, VK {:.4f} V".format(
         ended["vref"], ended["vk"]))

@@ -32,23 +32,42 @@ def test_last_point_rejects_a_file_without_values(tmp_path):
 
 
 def test_settled_state():
-    assert settle.settled({"vref": 0.710, "vk": 0.705})
+    assert settle.settled({"vref": 0.710, "vk": 0.705}, 27)
 
 
 def test_hot_regulator_error_is_settled():
     # ff, 125 C, code 11: VK 2.1 % under VREF
-    assert settle.settled({"vref": 0.6267, "vk": 0.6133})
+    assert settle.settled({"vref": 0.6267, "vk": 0.6133}, 125)
+
+
+def test_cold_seeded_state_is_settled():
+    # a seeded run at -40 C, 1.32 V, led by the settled state
+    assert settle.settled({"vref": 0.7589, "vk": 0.7600}, -40)
 
 
 def test_second_operating_point_is_not_settled():
-    assert not settle.settled({"vref": 0.37, "vk": 0.368})
+    assert not settle.settled({"vref": 0.37, "vk": 0.368}, 27)
+
+
+def test_false_points_above_half_a_volt_are_not_settled():
+    # seeded drivers' .ops of a whole run: low at -40 C, high at 27 C
+    assert not settle.settled({"vref": 0.6258, "vk": 0.6151}, -40)
+    assert not settle.settled({"vref": 0.8427, "vk": 0.8390}, 27)
+
+
+def test_the_band_follows_temperature():
+    # 0.62 V is the settled level at 125 C and a false point at -40 C
+    assert settle.settled({"vref": 0.620, "vk": 0.615}, 125)
+    assert not settle.settled({"vref": 0.620, "vk": 0.615}, -40)
+    assert settle.expected_vref(-40) == pytest.approx(0.758)
+    assert settle.expected_vref(125) == pytest.approx(0.615, abs=1e-3)
 
 
 def test_vk_off_vref_is_not_settled_either_way():
-    assert not settle.settled({"vref": 0.70, "vk": 0.74})
-    assert not settle.settled({"vref": 0.74, "vk": 0.70})
+    assert not settle.settled({"vref": 0.70, "vk": 0.74}, 27)
+    assert not settle.settled({"vref": 0.74, "vk": 0.70}, 27)
 
 
 def test_missing_vk_fails():
     with pytest.raises(spicerun.SimulationError):
-        settle.settled({"vref": 0.71})
+        settle.settled({"vref": 0.71}, 27)
