@@ -1116,3 +1116,143 @@ Failures of this run not mended, with what is known of each:
   code past 11 at the trim point, so the part is rejected and the cell is
   not erased at the trimmed code; ff_hot seed 40: the kick block's .op lands
   at VREF 0.996 V and 6 ms on is still moving. Neither is mended; pending.
+
+## 22. CI cost cut, and the stiff events found
+
+The whole CI of the last step (commit b71d44c) passed in 6,544 s, 109
+minutes, against the 75 minutes the limits allow on 8 cores. The changes
+below were each measured on one run before and after (schematic, this
+machine, 2026-12-25, other runs on the machine at the same time unless said).
+
+**Margin bench: the row's drivers at the trimmed code alone.** A seed ran the
+kick and well drivers at codes 0 and 15 twice, at the trim point and at the
+row's point, and the .op of each run spent about 3 of its 4 s in gmin
+stepping that fails before source stepping finds the point. Now the trim
+point runs codes 0 and 15 (the depth line that picks the code), and the row
+runs only the trimmed code itself, so the cell is driven by that code's own
+waveforms and its depth is measured, not taken from the line. The first try
+of each drivers' deck goes straight to source stepping (`.option
+gminsteps=0`); where its point is not settled, the led run follows as before.
+
+| Seed (ci4 run folders, present benches) | margin before / after (mV) | CPU before / after (s) |
+|---|---|---|
+| tt, -40 C, seed 1 | 122.9 / 122.8 | 42.8 / 23.1 |
+| ff_hot, -40 C, seed 3 | 84.2 / 84.8 | - / 29.0 |
+| fs_cold, -40 C, seed 5 | 94.2 / 94.4 | - / 25.2 |
+| ff_hot, -40 C, seed 6 | 106.4 / 106.0 | - / 29.0 |
+| fs_cold, -40 C, seed 40 | 100.8 / 101.1 | - / 57.7 (row led) |
+
+Fourteen more seeds over the seven points (two each) gave the same margins
+to 0.1 mV with and without source stepping first: 26.0 s of CPU a seed with
+it (one seed, sf_cold seed 20 at 1.32 V, fell to the led run) and 29.3 s
+without. The kick block's .op over the 60-point grid of section 20 with
+source stepping alone lands on the false point at 19 points against 8 with
+gmin stepping, in 264 s against 670 s of wall time; settle.py keeps gmin
+stepping, since a false point costs it a 3 ms run-on. ss_cold seed 16 is
+still rejected by the trim and ff_hot seed 40 still has no settled state.
+
+**The 1.32 V rows run inside the 1.08 V runs.** erase_margin_high_supply and
+erase_holds_one_high_supply held the code trimmed at 27 C and 1.08 V at
+1.32 V and -40 C on ss and sf parts, each a point of its own, so the trim
+search (four or five whole-macro runs) and the trim point's drivers ran
+twice. The erase bench at ss_cold and sf_cold now erases the four patterns
+at 1.32 V as well with the code it trimmed (cells_one_high_supply), and the
+margin bench on ss and sf parts at -40 C runs the row once more at 1.32 V
+with the same seed, trim and code (margin_high_supply_mv). The two project
+rows read those figures; their limits, samples and corners are unchanged.
+ss_cold seed 3 gave 92.4 mV at 1.32 V as before and sf_cold seed 6 85.1 mV
+against 85.7 mV (the depth measured at the code rather than from the line),
+in 36 s of CPU a seed for both supplies against about 52 s apart.
+
+**Leak bench.** The .op of the two array copies did not end within the
+bench's 30 minutes at ff_hot (gmin stepping). With source stepping alone
+(`.option gminsteps=0` in benches/leak.sp) it ends in about 5 minutes:
+standby 2,792.5 nA (all zeros; all ones 1,957.6 nA) with the plate
+reference settled in both copies (VREF 0.627 V, VK 0.615 V, the levels of
+the reference's own .op at ff, 125 C, 1.32 V), `signoff sim
+signoff/gopzero.toml leak --corner ff_hot`. The row stays missed (600 nA);
+the figure is now measured.
+
+**Start-up: the fast events inside the ramp.** `save all` runs of the
+start-up deck found two events that switch within nanoseconds while the
+integrator takes 0.5 to 2 us steps: at fs_cold the reference's boost chain
+(X, BN0, BOOSTN, BOOST) as VDD passes about 0.5 V, BOOST slewing 30 mV/ns
+at 40.65 us; at sf_cold the ready detector's timer node Z crossing its
+inverter (XMI1, XMI2) at full supply, at 152.9 us. Taken from the last step
+before either, Newton converged at no smaller step. The table gives each
+setting tried on the signoff deck of each corner (`ngspice -b` on it).
+
+| Setting | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| gear, 2 us (the last step's bench) | started | started | started | started | stops 39.0 us |
+| gear, 1 us | - | - | - | - | stops 39.7 us |
+| gear, 0.5 us | started 1988.6 us | started 1728.7 | started 2456.2 | stops 152.9 us | started 2012.7 |
+| trap, 2 us | stops 37.6 us | started | started | stops 152.9 us | stops 23.3 us |
+| trap, 0.5 us | started 1988.1 us | started 1728.4 | started 2455.9 | started 2701.1 | started 2012.6 |
+
+At sf_cold with gear and 0.5 us, an rshunt of 1e15 in place of 1e12 also
+ran through (started 2815.5 us); dropping chgtol=1e-16 or a gmin of 1e-15
+did not, nor did gmin 1e-15 or itl4 = 50 at fs_cold with 2 us.
+vkstart.sp now runs trapezoidal integration with a 0.5 us limit, 53.6 to
+61.7 s of CPU a corner. Why Newton fails at every step from those points
+was not found.
+
+**Macro bench under trapezoidal integration.** benches/macro.py runs its two
+patterns under trapezoidal integration; a run that stops on a too small
+timestep is run again under gear (spicerun.run now swaps whichever method
+is in force). Each corner's bench alone (`python3` on benches/macro.py's
+main under spicerun.standalone, four corners side by side on 8 cores):
+
+| Corner | bits_correct | CPU, two patterns (s) |
+|---|---|---|
+| ss_cold | 1024 | 2,659 |
+| ff_hot | 1024 | 2,986 (its settle ran on 3 ms) |
+| sf_cold | 1024 | 2,701 |
+| fs_cold | 1024 | 3,082 |
+
+With tt (1,227 s for the checkerboard alone, section 21) every corner reads
+1024, and the sf_cold checkerboard that stopped under gear runs through. The
+erase bench keeps gear: one run of each pattern at tt moved by up to 0.09 ns
+(erase time), 2.6 mV (rail at code 13) and 1.4 mV (rail at code 15, -0.5497
+V under gear, -0.5483 V under trap), and rail_limit held at fs_cold by
+0.3 mV in the last whole run, for 5 to 10 % less CPU.
+
+| tt, one run | erase time (ns) | RAIL lowest (V) | well bias (mV) | CPU (s) |
+|---|---|---|---|---|
+| checkerboard, code 13, gear / trap | 4.889 / 4.976 | -0.4902 / -0.4879 | 289.3 / 293.5 | 104 / 98 |
+| all zeros, code 13, gear / trap | 4.979 / 4.987 | -0.4844 / -0.4818 | 303.3 / 301.1 | 110 / 99 |
+| all ones, code 15, gear / trap | - | -0.5497 / -0.5483 | 313.6 / 313.6 | 96 / 91 |
+
+**The stop at sf_cold under gear, seen.** The checkerboard deck of the last
+whole run with every node saved from 348 ns (`ngspice -b`, 1,093 s of CPU)
+stopped at 350.647 ns as before. Its last steps sit at the 0.1 ns limit
+while the plates fall at 1.8 V/ns, the holder's KD rises at 2.9 V/ns, RAIL
+reaches -0.577 V and the first row's cells flip; ngspice names clk, which
+sits at 18 nV with the clock stopped. The data lines DL/DLB and a few
+stack nodes of the control's flops float 0.2 V above VDD at that time.
+Which device stops Newton was not found; under trapezoidal integration the
+same run goes through.
+
+**Loop margin in boost: traced.** The boosted phase margin at tt was 64.8
+deg in section 18's runs and 33.5 deg in the whole run of commit f71c199.
+vkloop at tt on commit a81fc72 gives 67.2 deg and on f088f6a 64.8 deg; the
+present regulator with the earlier bank (kick_bank, kick_plate and
+kick_holder of f088f6a) gives 64.8 deg again (`signoff sim
+signoff/gopzero.toml vkloop --corner tt` on each, 2026-12-25). The fall
+comes with the 52 pF bank, whose plates load VK in boost: the boosted
+crossover moves from 12.2 to 7.6 MHz and the margin to 33.5 deg. Not mended;
+the row stays pending (ff_hot's standby margin, 15.3 deg, misses as well).
+
+**read_access_mismatch, sf_cold -40 C seed 20.** Every node of the .op is
+NaN from the first iteration, before any stepping, and the run stops after
+gmin and source stepping (3.3 CPU-minutes). With the mismatch switched off
+(mm_ok=0) on every device the .op converges; with it left on only on the
+column's devices, or only on the bench's pin drivers, it converges; with it
+left on only on the devices of the ctrl and dffr subcircuits, or only on
+those of inv, nand2, nand3 and inv2l, every node is NaN again (source
+stepping alone in these runs). No single device was found. Pending.
+
+**make test.** pytest (its back-to-back case alone runs about 0.7 us of the
+whole macro) held a few cores for several minutes while the others stood
+idle before signoff began; the Makefile now runs pytest and signoff side by
+side (`make -j2 --output-sync=target`), each one's output printed whole.
