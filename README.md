@@ -47,32 +47,36 @@ The macro's pins are listed in the table below.
 
 Every figure below is from the schematic (no layout is drawn yet). No figure
 comes from an extracted layout or from the model, which is not built yet.
-The last whole sign-off run (clean clone of commit f71c199, 2026-12-25) ran
-past CI's 120 minutes; the figures below are from its run folders and from
-the benches named in the design notes, sections 16 to 21. signoff/pending
-lists every row not met, with its figure.
+The figures are from the last whole CI run (clean clone of commit 3f38e9b,
+`HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-25, 8 cores: 58.3 minutes,
+460.8 CPU-minutes, SIGNOFF OPEN) unless a row says otherwise; the design
+notes, section 22, give the run and its costs. signoff/pending lists every
+row not met, with its figure.
 
 | Row (the specification's limit) | Figure | Bench | Met |
 |---|---|---|---|
 | function_typical (1024 bits, tt) | 1024 | macro | yes |
-| function_corners (1024 bits) | 1024 at ss_cold, ff_hot and fs_cold in the whole run; 1024 at sf_cold only with the checkerboard deck run alone (its retry ran out of the bench's time) | macro | not in sign-off at sf_cold |
+| function_corners (1024 bits) | 1024 at all five corners | macro | yes |
 | erase_time (20 ns) | 7.26 ns at ss_cold, 5.80 ns at sf_cold, 4.98 ns at tt, 3.98 ns at ff_hot, 4.32 ns at fs_cold | erase | yes |
 | erase_holds_one (512) | 512 at every corner | erase | yes |
 | well_fbb (400 mV) | 367.5 mV at fs_cold, 322.9 mV at ff_hot, 300.3 mV at ss_cold | erase | yes |
 | rail_limit (-0.6 V) | -0.5997 V at fs_cold (0.3 mV inside), -0.589 V at ss_cold, -0.587 V at sf_cold, -0.550 V at tt, -0.444 V at ff_hot | erase | yes |
 | erase_energy (25 pJ, tt) | 19.16 pJ | erase | yes |
-| erase_margin (30 mV, 40 seeds) | lowest 42.5 mV at ff_hot, 42.8 at fs_cold, 59.4 at sf_cold, 62.9 at ss_cold, 65.7 at tt; ss_cold seed 16 rejected by the trim, ff_hot seed 40 without a settled state | margin | no |
-| read_access (4 ns) | 0.52 ns at ss_cold, -40 C | read | yes |
+| erase_margin (30 mV, 40 seeds) | lowest 41.8 mV at ff_hot, 43.0 at fs_cold, 59.5 at sf_cold, 62.9 at ss_cold, 65.7 at tt; no value for ss_cold seed 16 (rejected by the trim) and for ff_hot seeds 14 and 40 and sf_cold seed 40 (no settled state of the kick block) | margin | no |
+| read_access (4 ns) | 0.51 ns at ss_cold, -40 C | read | yes |
 | hold_snm (200 mV, mean - 3 sigma) | 184.2 mV at ff_hot, 125 C | snm | no |
-| standby_leakage (600 nA, ff_hot) | 2386 nA before the 52 pF bank, whose kick block alone draws 779 nA | leak | no |
-| vk_loop_stability (45 deg) | 15.3 deg at ff_hot in standby, 33.5 deg at tt and 34.8 deg at sf_cold boosted | vkloop | no |
-| vk_startup | started at four corners; at fs_cold the run stopped on a too small timestep at 39 us in the last whole run | vkstart | not shown |
+| standby_leakage (600 nA, ff_hot) | 2,792.5 nA | leak | no |
+| vk_loop_stability (45 deg) | 15.3 deg at ff_hot in standby; boosted 33.5 deg at tt and 34.8 deg at sf_cold | vkloop | no |
+| vk_startup | started at all five corners, 1728 to 2701 us | vkstart | yes |
 | model_agreement, trim_code, logic and flow rows | not built yet | | no |
 
 The project adds rows of its own: kick_rail_leak (the column periphery's
-current into the kicked rail, -0.75 nA at tt against 400 nA),
-read_access_mismatch, read_rail_bounce (8.85 mV with the 52 pF bank), and
-the erase and margin rows at 1.32 V, -40 C on slow-n parts.
+current into the kicked rail, 5.14 nA at ff_hot against 400 nA),
+read_access_mismatch (79 of 80 seeded runs within 4 ns; sf_cold, -40 C,
+seed 20 gives no value), read_rail_bounce (8.85 mV), and the erase and
+margin rows at 1.32 V, -40 C on slow-n parts (512 cells; lowest margin
+45.9 mV at ss_cold and 48.1 mV at sf_cold, ss_cold seed 16 rejected by the
+trim and sf_cold seed 40 without a settled state).
 
 ![Erase of the checkerboard at code 15](doc/erase_tt.png)
 

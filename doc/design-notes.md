@@ -1240,8 +1240,31 @@ present regulator with the earlier bank (kick_bank, kick_plate and
 kick_holder of f088f6a) gives 64.8 deg again (`signoff sim
 signoff/gopzero.toml vkloop --corner tt` on each, 2026-12-25). The fall
 comes with the 52 pF bank, whose plates load VK in boost: the boosted
-crossover moves from 12.2 to 7.6 MHz and the margin to 33.5 deg. Not mended;
-the row stays pending (ff_hot's standby margin, 15.3 deg, misses as well).
+crossover moves from 12.2 to 7.6 MHz and the margin to 33.5 deg.
+
+The boosted loop's Miller capacitor CC (8x8 um, switched onto Y in boost)
+was resized in a copy of the schematic and vkloop run at every corner
+(`signoff sim signoff/gopzero.toml vkloop`, 2026-12-25). Boosted margin in
+degrees (standby unchanged):
+
+| CC | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| 16x16 um | 32.6 | 90.5 | 36.7 | 40.6 | 45.7 |
+| 12x12 um | 31.5 | 90.3 | 39.3 | 36.5 | 44.0 |
+| 8x8 um (as built) | 33.5 | 89.8 | 46.4 | 34.8 | 46.0 |
+| 5x5 um | 39.5 | 88.2 | 57.4 | 37.5 | 51.7 |
+| 4x4 um | 43.0 | 86.7 | 62.3 | 39.9 | 54.3 |
+| 2x2 um | 52.2 | 78.0 | 72.4 | 47.3 | 58.4 |
+| 1x1 um | 56.6 | 72.3 | 75.9 | 51.3 | 59.2 |
+
+With the 52 pF bank the boosted loop is set by the load: a larger CC lowers
+the crossover into the bank's own phase dip, and almost none (2x2 um)
+brings every corner past 45 deg. Not taken in this step: the change moves
+the plates' recharge after each kick, which the erase, macro and mode runs
+would have to show again, and the row stays missed in standby at ff_hot
+either way. There the loop has 57.7 dB at DC, its first pole near 400 Hz
+and its second near 50 kHz, and crosses over at 122 kHz with 15.3 deg.
+The row stays pending.
 
 **read_access_mismatch, sf_cold -40 C seed 20.** Every node of the .op is
 NaN from the first iteration, before any stepping, and the run stops after
@@ -1256,3 +1279,96 @@ stepping alone in these runs). No single device was found. Pending.
 whole macro) held a few cores for several minutes while the others stood
 idle before signoff began; the Makefile now runs pytest and signoff side by
 side (`make -j2 --output-sync=target`), each one's output printed whole.
+
+**Whole CI of commit db29054** (clean clone, `HOME=$(mktemp -d) CI=true bash
+.ci/run`, 2026-12-25, 8 cores, nothing else running): 3,658 s (61.0 minutes)
+of wall time and 476.6 CPU-minutes (472.8 user, 3.8 system); pytest 23.7
+minutes beside signoff, the spec check 3,640 s. SIGNOFF OPEN: every failing
+row stands in signoff/pending. function_corners read 1024 bits at all five
+corners (no run fell back to gear) and vk_startup started at all five, so
+both rows came off the pending list. The run folders' wall times, summed
+over each bench's folders (signoff reports no CPU per bench; macro folders
+run two ngspice processes at once and erase folders up to nine):
+
+| Bench | Run folders | Wall time summed (min) | Longest folder (min) |
+|---|---|---|---|
+| macro | 5 | 228.8 | 47.9 |
+| erase | 5 | 112.4 | 30.3 |
+| margin | 200 | 101.3 | 1.7 |
+| read | 91 | 26.9 | 1.2 |
+| vkstart | 5 | 4.4 | 0.9 |
+| leak | 1 | 3.9 | 3.9 |
+| snm | 400 | 3.0 | 0.0 |
+| kickleak | 5 | 0.9 | 0.2 |
+| vkloop | 5 | 0.7 | 0.2 |
+
+**What that run showed wrong in the margin bench.** ss_cold seed 40 gave
+5.9 mV and sf_cold seed 40 35.4 mV (24.3 mV at 1.32 V), against 120.7 and
+116.9 mV in the run of commit f71c199, and ff_hot seed 20 150.6 mV. Their
+drivers' first .op (source stepping) had landed on false points that the
+test of section 20 let through, since it asked only for VREF above 0.5 V and
+VK within 4 % of it: VREF 0.626 V at -40 C (ss_cold seed 40's row, a
+shallow kick), 0.843 V at 27 C (sf_cold seed 40's trim point, a deep depth
+line that chose code 11) and 0.92 V at -40 C (ff_hot seed 20's row, a deep
+kick and an optimistic margin). Over the 686 drivers' runs of that run the
+start VREF lay within -4 % and +6 % of a line in temperature (0.758 V at
+-40 C, 0.615 V at 125 C) except at these and the points the old test already
+caught, which sat 16 % or more off it. Fix: settle.settled asks for VREF
+within 8 % of that line (benches/settle.py, pytest cases on both false
+points). ss_cold seed 40 gives 120.7 mV again and ff_hot seed 20 56.0 mV;
+sf_cold seed 40 and ff_hot seed 14 now end without a settled state (from
+VREF 0.843 V at 27 C, 6 ms on brings VREF to 0.664 V with VK still at
+0.92 V, the bank discharging through the current-limited sink), where the
+old test took false points (ff_hot seed 14 had given 117.9 mV from VREF
+0.83 V at -40 C). The accepted states of the macro, erase and mode runs
+(VREF 0.704 to 0.717 V at 27 C, 0.754 to 0.764 V at -40 C, 0.627 V at
+125 C) all lie inside the band.
+
+**Whole CI of commit 3f38e9b, the final run of this step** (clean clone,
+`HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-25, 8 cores, nothing else
+running): 3,501 s (58.3 minutes) of wall time and 460.8 CPU-minutes (457.1
+user, 3.7 system); pytest (89 passed, the back-to-back case as its listed
+miss) 23.2 minutes beside signoff, the spec check 3,482 s, the planted fault
+11 s. SIGNOFF OPEN, every failing row on the pending list. That is inside
+the 75 minutes on 8 cores and 1.9 times the 240 CPU-minutes aimed at; on 2
+cores it would take about 230 minutes, past CI's 120. The run folders' wall
+times summed over each bench (signoff reports no CPU per bench):
+
+| Bench | Run folders | Wall time summed (min) | Longest folder (min) | CPU of one run alone |
+|---|---|---|---|---|
+| macro | 5 | 213.0 | 44.9 | 1,227 s a pattern at tt; 2,659-3,082 s a corner, two patterns |
+| erase | 5 | 103.4 | 28.1 | 96-110 s an 85 ns run at tt (gear); 9 to 14 runs a corner |
+| margin | 200 | 105.0 | 2.4 | 22-30 s a seed, 36 s with the 1.32 V run, 50-145 s with a settle run |
+| read | 91 | 27.3 | 1.2 | 21-30 s a run (section 15) |
+| vkstart | 5 | 4.0 | 0.9 | 54-62 s a corner |
+| leak | 1 | 3.7 | 3.7 | about 3 minutes at ff_hot |
+| snm | 400 | 3.0 | 0.0 | |
+| kickleak | 5 | 0.8 | 0.2 | 7 s a corner (section 15) |
+| vkloop | 5 | 0.7 | 0.2 | 6-12 s a corner (section 18) |
+
+Macro folders run two ngspice processes at once and erase folders up to
+nine, so their summed wall time is less than their CPU. The whole-macro
+runs of the macro and erase benches and of pytest's mode cases are still
+most of the CPU; the next levers are fewer devices in the erase runs (the
+read periphery) and the 0.1 ns step limit, which binds in the quiet half of
+each 5 ns cycle (about a fifth of a macro run's time points).
+
+The figures of this run (schematic):
+
+| Row | Figure |
+|---|---|
+| function_typical, function_corners | 1024 bits at all five corners |
+| erase_time | 3.98 (ff_hot) to 7.26 ns (ss_cold) |
+| erase_holds_one, erase_holds_one_high_supply | 512 at every corner; 512 at 1.32 V on ss_cold and sf_cold |
+| well_fbb | 266.9 to 367.5 mV (fs_cold) |
+| rail_limit | -0.5997 V (fs_cold) to -0.4443 V (ff_hot) |
+| erase_energy | 19.16 pJ at tt |
+| erase_margin | lowest 41.8 mV (ff_hot, 38 seeds), 43.0 (fs_cold, 40), 59.5 (sf_cold, 39), 62.9 (ss_cold, 39), 65.7 (tt, 40), seed 7 lowest at each; no value for ff_hot seeds 14 and 40 and sf_cold seed 40 (no settled state) and ss_cold seed 16 (rejected by the trim) |
+| erase_margin_holds | every finished run holds 1 but ss_cold seed 16 |
+| erase_margin_high_supply | lowest 45.9 mV (ss_cold, 39 seeds) and 48.1 (sf_cold, 39) |
+| read_access, read_rail_bounce, kick_rail_leak | 0.513 ns (ss_cold, -40 C); 8.85 mV; 5.14 nA |
+| read_access_mismatch | sf_cold -40 C seed 20 gives no value (NaN .op); the other 79 within 4 ns |
+| hold_snm | 184.2 mV at ff_hot, 125 C |
+| standby_leakage | 2,792.5 nA at ff_hot |
+| vk_loop_stability | 15.3 deg at ff_hot (standby) |
+| vk_startup | started at all five corners |
