@@ -83,7 +83,7 @@ def header():
     return "\n".join(kept)
 
 
-def deck(seq, stop, name):
+def deck(seq, stop, name, uic=False):
     probes = " ".join("v({})".format(v) for v in VECTORS)
     lines = [
         "* {}".format(name),
@@ -119,7 +119,7 @@ def deck(seq, stop, name):
         ".control",
         "set num_threads=1",
         "save " + probes,
-        "tran 0.01n {:g} 0 0.1n".format(stop),
+        "tran 0.01n {:g} 0 0.1n{}".format(stop, " uic" if uic else ""),
         "wrdata {}.txt {}".format(name, probes),
         ".endc",
         ".end",
@@ -128,7 +128,16 @@ def deck(seq, stop, name):
 
 
 def simulate(seq, stop, name):
-    spicerun.run(deck(seq, stop, name), name, minutes=10)
+    try:
+        spicerun.run(deck(seq, stop, name), name, minutes=10)
+    except spicerun.SimulationError:
+        # One seeded .op (sf, -40 C, seed 20) is NaN at every node from its first
+        # iteration, under gear and trapezoidal integration alike. The run then
+        # starts from the stored states (uic): the supply is up at t = 0 and the
+        # first clock edge comes 0.5 ns later.
+        name += "_uic"
+        spicerun.run(deck(seq, stop, name, uic=True), name, minutes=10)
+        print("started_from_ic = 1")
     return crossing.read_wrdata(os.path.join(spicerun.folder(), name + ".txt"), VECTORS)
 
 
