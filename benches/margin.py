@@ -135,7 +135,17 @@ def drivers(temp, vdd, tag, codes):
         nodeset = "\n".join(line for line in nodeset.splitlines() if ".xready." not in line)
         runs = _drivers_run(temp, vdd, name + "_led", codes, "", nodeset)
     if runs is None:
-        raise spicerun.SimulationError("{}: the plate level did not start settled".format(name))
+        # the led .op can still fall to the false point near VREF 1.0 V (ff, 27 C,
+        # a seeded run with the core's EA capacitor): each code then runs from
+        # its own settled state, held as .ic through the .op
+        runs = []
+        for code in codes:
+            held = settle.kick_ic("xkick", code, temp, vdd, name="{}_settle{}".format(name, code))
+            held = "\n".join(line for line in held.splitlines() if ".xready." not in line)
+            run = _drivers_run(temp, vdd, "{}_held".format(name), [code], "", held)
+            if run is None:
+                raise spicerun.SimulationError("{}: the plate level did not start settled".format(name))
+            runs += run
     return runs
 
 

@@ -457,3 +457,34 @@ C {devices/lab_pin.sym} 4880 3600 0 0 {name=l330 lab=NBI}
 C {devices/lab_pin.sym} 4920 3630 0 1 {name=l331 lab=VSS}
 C {devices/lab_pin.sym} 4920 3600 0 1 {name=l332 lab=VSS}
 T {MDN3: 1.2/0.13} 4840 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3960 0 0 {name=MRP l=15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3990 0 1 {name=l333 lab=YZ}
+C {devices/lab_pin.sym} -20 3960 0 0 {name=l334 lab=Y}
+C {devices/lab_pin.sym} 20 3930 0 1 {name=l335 lab=VDD}
+C {devices/lab_pin.sym} 20 3960 0 1 {name=l336 lab=VDD}
+T {MRP: 0.15/15, a fiftieth of MPS into JZ: hot, the bank's leakage raises
+the pass gm a hundredfold and the OTA's output pole only tenfold} -60 4020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3960 0 0 {name=MRB l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 3990 0 1 {name=l337 lab=YZ}
+C {devices/lab_pin.sym} 680 3960 0 0 {name=l338 lab=Y}
+C {devices/lab_pin.sym} 720 3930 0 1 {name=l339 lab=PS}
+C {devices/lab_pin.sym} 720 3960 0 1 {name=l340 lab=VDD}
+T {MRB: 0.15/0.3, about a hundredth of MP, the same while boosted} 640 4020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3960 0 0 {name=JZ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3990 0 1 {name=l341 lab=YZ}
+C {devices/lab_pin.sym} 1380 3960 0 0 {name=l342 lab=YZ}
+C {devices/lab_pin.sym} 1420 3930 0 1 {name=l343 lab=YZ}
+C {devices/lab_pin.sym} 1420 3960 0 1 {name=l344 lab=VSS}
+T {JZ: one minimum PMOS as a junction, so YZ conducts I/Ut of the copies;
+an NMOS diode has no threshold at ff, 125 C} 1340 4020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 3960 0 0 {name=CZ model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 3930 0 1 {name=l345 lab=Y}
+C {devices/lab_pin.sym} 2100 3990 0 1 {name=l346 lab=YZ}
+T {CZ: 40x40 um, 2.4 pF, puts YZ on Y above a few kHz only, so DC gain and VK
+stay; 20x20 um left 34 deg at ff, 125 C with every plate on VK} 2040 4020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 0 0 0 {name=CEA model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 -30 0 1 {name=l347 lab=VDD}
+C {devices/lab_pin.sym} 3500 30 0 1 {name=l348 lab=EA}
+T {CEA: 52x52 um, 4 pF, makes EA the slower input: R1's own 1.2 pF a side let
+EA lead RB above 1 kHz and the core relaxed with mismatch. To VDD, so the
+supply ramp lifts EA; to VSS it held EA low after the power-up overshoot} 3440 60 0 0 0.2 0.2 {}
