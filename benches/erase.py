@@ -31,6 +31,11 @@ ENERGY_STOP = 420e-9
 ROWS = COLUMNS = 16
 CELLS = ["xtop.xarray.xr{}c{}".format(r, c) for r in range(ROWS) for c in range(COLUMNS)]
 PATTERNS = ["checker", "inverse", "zeros", "onezero"]
+WORDLINES = ["xtop.wl{}".format(r) for r in range(ROWS)]
+# each wordline driver's inverter input: MPO and MNO (source on RAIL) take it as gate
+DRIVER_INPUTS = ["xtop.xdec.xwl{}.wln".format(r) for r in range(ROWS)]
+HOLDER = "xtop.xkick.xbank.xhold"
+HOLDER_NODES = ["{}.{}".format(HOLDER, node) for node in ("gh", "gn", "gp", "hd")]
 TRIM_TEMP, TRIM_VDD = 27.0, 1.08
 HIGH_SUPPLY = 1.32
 
@@ -44,8 +49,44 @@ def simulate(pattern, code, temp=None, vdd=None, stop=STOP):
     initial.update(macro_pins.code_levels(code))
     vectors = ["i(vdd)", "tamper", "busy", "xtop.holdoff", "xtop.rail", "xtop.nwe"]
     vectors += ["{}.q".format(c) for c in CELLS] + ["{}.qb".format(c) for c in CELLS]
+    vectors += WORDLINES + DRIVER_INPUTS + HOLDER_NODES
     return macro_pins.simulate(waves, initial, vectors, stop, tag,
                                pattern=pattern, temp=temp, vdd=vdd)
+
+
+def stress(v, supply, window=None):
+    """Largest |Vds| and |Vgs| over every device that sees RAIL or a wordline on it.
+
+    Cells (NR's source on RAIL, the pass gates' gate on a wordline that follows
+    RAIL, against Q and QB; the bitline side is not saved),
+    the wordline drivers' output stage (MNO's source on RAIL, MPO from VDD) and
+    the holder (MH from RAIL to VSS, its gate stack MGP1, MGP2, MGN1, MGN2 down
+    to RAIL). The other devices of the macro sit between VDD and VSS.
+    window (a mask of the time points) leaves out the run's uic start, where
+    the holder's gate stack starts past VDD for a few picoseconds.
+    """
+    missing = [name for name in WORDLINES + DRIVER_INPUTS + HOLDER_NODES + ["xtop.rail"] if name not in v]
+    if missing:
+        raise crossing.WaveformError("no waveform for {}".format(", ".join(missing[:3])))
+    rail = v["xtop.rail"]
+    drain_source, gate_source = [], []
+    wordline_of = {cell: v[WORDLINES[int(cell.split("xr")[1].split("c")[0])]] for cell in CELLS}
+    for c in CELLS:
+        q, qb, wl = v["{}.q".format(c)], v["{}.qb".format(c)], wordline_of[c]
+        # NR (QB to RAIL, gate Q), NL, PL and PR, PGL and PGR (gate WL)
+        drain_source += [qb - rail, supply - q, supply - qb, q]
+        gate_source += [q - rail, supply - qb, supply - q, qb, q - wl, qb - wl]
+    for wl, wln in zip(WORDLINES, DRIVER_INPUTS):
+        wl, wln = v[wl], v[wln]
+        drain_source += [wl - rail, supply - wl]
+        gate_source += [wln - rail, supply - wln]
+    gh, gn, gp, hd = (v[node] for node in HOLDER_NODES)
+    drain_source += [rail, gh - gn, gn - rail, supply - gp, gp - gh]
+    gate_source += [gh, hd - gn, hd - rail, supply - hd, hd - gp]
+    if window is None:
+        window = np.ones_like(rail, dtype=bool)
+    return (max(float(np.max(np.abs(x[window]))) for x in drain_source),
+            max(float(np.max(np.abs(x[window]))) for x in gate_source))
 
 
 def judge(time, v, supply):
@@ -70,14 +111,7 @@ def judge(time, v, supply):
     window = time >= edge
     energy = supply * (np.trapezoid(current[window], time[window])
                        - np.mean(current[idle]) * (time[-1] - edge))
-    stress_ds, stress_gs = 0.0, 0.0
-    for c in CELLS:
-        q, qb = v["{}.q".format(c)], v["{}.qb".format(c)]
-        # NR (drain QB, gate Q, source RAIL), PL/PR (source VDD), NL, pass gates
-        stress_ds = max(stress_ds, np.max(np.abs(qb - rail)), np.max(np.abs(supply - q)),
-                        np.max(np.abs(supply - qb)), np.max(np.abs(q)))
-        stress_gs = max(stress_gs, np.max(np.abs(q - rail)), np.max(np.abs(supply - qb)),
-                        np.max(np.abs(supply - q)), np.max(np.abs(qb)))
+    stress_ds, stress_gs = stress(v, supply, time > edge - 6e-9)
     return {
         "failing": failing,
         "seconds": seconds,

@@ -38,6 +38,14 @@ def synthetic_run(supply=1.2, flip_at=14e-9, fall_back=False):
         "xtop.nwe": ramp(13e-9, supply, supply - 0.3) + ramp(45e-9, 0, 0.3),
         "i(vdd)": -1e-6 * np.ones_like(time),
     }
+    # wordlines follow RAIL, the drivers' inputs and the holder's gate drive sit at the rails
+    for wordline, driver in zip(erase.WORDLINES, erase.DRIVER_INPUTS):
+        v[wordline] = v["xtop.rail"].copy()
+        v[driver] = supply * np.ones_like(time)
+    for node in ("gh", "gn"):
+        v["{}.{}".format(erase.HOLDER, node)] = v["xtop.rail"].copy()
+    for node in ("gp", "hd"):
+        v["{}.{}".format(erase.HOLDER, node)] = supply * np.ones_like(time)
     for cell in erase.CELLS:
         q = ramp(flip_at, 0, supply)
         if fall_back and cell == erase.CELLS[-1]:
@@ -98,3 +106,39 @@ def test_a_failed_run_is_not_taken_as_a_code():
 
     with pytest.raises(crossing.WaveformError):
         erase.lowest_code(erases_at)
+
+
+# ---- device stress ---------------------------------------------------------------
+def test_stress_known_run():
+    # VDD 1.2 V over a rail at -0.5 V: NR's gate, MPO's drain and the holder's gate stack
+    time, v = synthetic_run()
+    drain_source, gate_source = erase.stress(v, 1.2)
+    assert drain_source == pytest.approx(1.7, abs=1e-6)
+    assert gate_source == pytest.approx(1.7, abs=1e-6)
+
+
+def test_stress_takes_a_wordline_below_rail():
+    time, v = synthetic_run()
+    v[erase.WORDLINES[5]] = v[erase.WORDLINES[5]] - 0.1
+    drain_source, gate_source = erase.stress(v, 1.2)
+    # MPO from VDD to the wordline, and the pass gates' gate against Q at VDD
+    assert drain_source == pytest.approx(1.8, abs=1e-6)
+    assert gate_source == pytest.approx(1.8, abs=1e-6)
+
+
+def test_stress_takes_the_larger_of_holder_and_wordline_in_both_orders():
+    time, v = synthetic_run()
+    v[erase.WORDLINES[2]] = v[erase.WORDLINES[2]] - 0.05
+    v[erase.HOLDER + ".hd"] = v[erase.HOLDER + ".hd"] + 0.2
+    assert erase.stress(v, 1.2)[1] == pytest.approx(1.9, abs=1e-6)
+    time, v = synthetic_run()
+    v[erase.WORDLINES[2]] = v[erase.WORDLINES[2]] - 0.2
+    v[erase.HOLDER + ".hd"] = v[erase.HOLDER + ".hd"] + 0.05
+    assert erase.stress(v, 1.2)[1] == pytest.approx(1.9, abs=1e-6)
+
+
+def test_stress_fails_without_the_holder():
+    time, v = synthetic_run()
+    del v[erase.HOLDER + ".gh"]
+    with pytest.raises(crossing.WaveformError):
+        erase.stress(v, 1.2)
