@@ -126,14 +126,12 @@ def test_stress_takes_a_wordline_below_rail():
     assert gate_source == pytest.approx(1.8, abs=1e-6)
 
 
-def test_stress_takes_the_larger_of_holder_and_wordline_in_both_orders():
+@pytest.mark.parametrize("dip, rise", [(0.05, 0.2), (0.2, 0.05)])
+def test_stress_takes_the_larger_of_holder_and_wordline_in_both_orders(dip, rise):
+    # a wordline under RAIL against the holder's gate drive over VDD: 1.9 V either way
     time, v = synthetic_run()
-    v[erase.WORDLINES[2]] = v[erase.WORDLINES[2]] - 0.05
-    v[erase.HOLDER + ".hd"] = v[erase.HOLDER + ".hd"] + 0.2
-    assert erase.stress(v, 1.2)[1] == pytest.approx(1.9, abs=1e-6)
-    time, v = synthetic_run()
-    v[erase.WORDLINES[2]] = v[erase.WORDLINES[2]] - 0.2
-    v[erase.HOLDER + ".hd"] = v[erase.HOLDER + ".hd"] + 0.05
+    v[erase.WORDLINES[2]] = v[erase.WORDLINES[2]] - dip
+    v[erase.HOLDER + ".hd"] = v[erase.HOLDER + ".hd"] + rise
     assert erase.stress(v, 1.2)[1] == pytest.approx(1.9, abs=1e-6)
 
 

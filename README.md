@@ -120,4 +120,4 @@ The project is organised in the folders below.
 | study/ | the single-cell studies, the erase window (window.py with its terms in study/window/) and the crossings |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | pytest tests of the measurements and mode changes of the whole macro |
-| doc/ | design notes, the review tables (review.md, design_review.rst) and plots |
+| doc/ | design notes, the review table (design_review.rst) and plots |

@@ -1,7 +1,7 @@
 # gopzero design notes
 
 Figures here come from the schematic unless a line says otherwise. Each names
-the command that made it; all runs were made on 2026-12-24.
+the command that made it and its date.
 
 ## 1. Cell window of the first circuit
 
@@ -600,8 +600,9 @@ not run again at ff_hot on the present macro.
 | fs_cold | 8 of 8 | |
 | ff_hot | 6 of 8 | second edge 1 and 3 ns after HOLDOFF falls |
 
-The sweep was not repeated on the present macro: its CPU (about 45 minutes
-of two cores) did not fit beside the whole CI of this step.
+The sweep was not repeated on that macro: its CPU (about 45 minutes of two
+cores) did not fit beside the whole CI of that step. Section 23 gives it on
+the macro with the junction reference, the bank and the ready detector.
 
 ## 15. Run times and CI
 
@@ -1372,3 +1373,199 @@ The figures of this run (schematic):
 | standby_leakage | 2,792.5 nA at ff_hot |
 | vk_loop_stability | 15.3 deg at ff_hot (standby) |
 | vk_startup | started at all five corners |
+
+## 23. Mode changes at every corner, the hold margin, and the seeds without a value
+
+**Mode changes at every corner.** tests/test_modes.py ran at the four
+corners other than tt on the macro of commit df8d392
+(`GOPZERO_CORNER=C python3 -m pytest -n 2 -rA tests/test_modes.py` on a
+clean clone, the four corners side by side on 8 cores, schematic,
+2026-12-25, 26 to 28 minutes of wall time a corner). The results are given
+in the table below, with the figures the cases print.
+
+| Case | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|
+| tamper mid-read | pass | pass | pass | pass |
+| tamper mid-write | pass | pass | pass | pass |
+| 1 ns glitch gives a whole erase | pass | pass | pass | pass |
+| second edge during an erase extends it | pass | pass | pass | pass |
+| second edge 1 ns after HOLDOFF falls (well bias) | pass (268.7 mV) | pass (302.9 mV) | pass (251.8 mV) | pass (331.3 mV) |
+| second edge 3 ns after HOLDOFF falls (well bias) | pass (268.7 mV) | pass (302.9 mV) | pass (251.8 mV) | pass (331.4 mV) |
+| no key on Q after release | pass | pass | pass | pass |
+| release bump at code 15 (at most 50 mV) | pass (-0.1 mV) | **fail (75.7 mV)** | pass (-0.2 mV) | pass (-0.1 mV) |
+| power-up, then an early tamper edge | **fail** | pass (ERASE falls 29.1 ns after the edge) | pass (45.6 ns) | pass (35.7 ns) |
+| back-to-back tamper edges | listed miss (xfail) | listed miss | listed miss | listed miss |
+
+- At ff_hot RAIL rises to +75.7 mV after release, the figure the erase
+  bench gives for RAIL's highest point after release at that corner
+  (section 20): the plates rise before the holder ties RAIL, and at ff,
+  125 C, 1.32 V the holder turns on too late to absorb the plates' charge.
+  The case stays a miss; R2-1 is met at the other corners.
+- At ss_cold the macro powers up with ERASE, HOLDOFF and KICK high: KICK
+  rises about 22 ns into the 20 ns supply ramp and stays high until 97 ns,
+  before and through the tamper edge at 50 ns, so the edge finds an erase
+  already running and extends it (ERASE falls 57.6 ns after the edge). The
+  case counts KICK pulses that start after the edge and finds none. The
+  erase sequencer's power-up state is left to the ramp at this corner, with
+  no power-on reset; RAIL does not move in either erase, since V_K is not up
+  within the first microsecond at any corner (RDY stays low). A defined
+  power-up state is open (signoff/pending, modes.corners).
+- The back-to-back case stays a listed miss at every corner, with the same
+  cause as at tt (modes.back_to_back).
+
+**The regulator's loop, mended.** At ff, 125 C the standby pass MPS carries
+66 nA, 47 nA of it the bank's leakage, which raises its gm about a
+hundredfold over 27 C while the OTA's tail (a copy of the core current)
+grows about tenfold. The loop crossed over at 122 kHz, above the OTA's
+output pole at Y (about 11 fF on 310 Mohm, near 45 kHz), with 15.3 deg. The
+fix makes Y's high-frequency load follow the pass current: MRP (0.15/15, a
+fiftieth of MPS) and, while boosted, MRB (0.15/0.3, about a hundredth of MP)
+copy the pass current into a junction JZ, and CZ (40x40 um, 2.4 pF) couples
+that node onto Y above a few kHz. The OTA's DC gain, and so VK, are
+unchanged (VK within 0.5 mV of its former level at every corner). Standby
+current at ff, 125 C, 1.32 V rises from 47.3 to 48.7 nA (`make block
+B=kick_vref_ff`). The attempts, each run with the vkloop deck (standby /
+boosted margin in degrees, schematic, 2026-12-25; the final row is
+`signoff sim signoff/gopzero.toml vkloop --corner C`), are given in the
+table below.
+
+| Attempt | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| as built | 56.4 / 33.5 | 77.0 / 89.8 | 15.3 / 46.4 | 65.4 / 34.8 | 55.9 / 46.0 |
+| resistor in MPS's source, rhigh 0.5/1600 | 58.2 / 33.7 | 77.2 / 92.1 | 52.6 / 45.9 | 66.2 / 35.3 | 56.7 / 46.3 |
+| the same, 0.5/2400 | 59.2 / 33.7 | 77.3 / 92.2 | 77.2 / 45.9 | 66.7 / 35.3 | 57.2 / 46.3 |
+| copy into an NMOS diode, CZ 20x20 um | 64.3-71.2 / 29.3-38.6 | - | 15.4-16.6 / 45.3-52.3 | - | - |
+| copy (MRP 0.15/15) into the junction JZ, CZ 20x20 um | 70.0 / 34.3 | 75.7 / 82.9 | 70.8 / 46.0 | 77.4 / 37.0 | 65.7 / 47.1 |
+| the same with MRB 0.15/0.3 | 69.9 / 63.6 | 75.7 / 80.9 | 70.6 / 67.7 | 77.3 / 60.4 | 65.6 / 70.4 |
+| the same with CZ 40x40 um (built) | 70.1 / 68.1 | 75.7 / 91.8 | 82.4 / 71.3 | 77.8 / 73.5 | 65.7 / 79.8 |
+
+- The source resistor restored the standby margin at 1.32 V but its drop
+  moved the OTA's output level: VK fell 9.8 % under its target at ff,
+  125 C, 1.08 V, where the pass ran out of headroom. Not kept.
+- A diode-connected NMOS as the copy's load has no threshold at ff, 125 C,
+  sat at 1 mV and gave 16 deg. The junction JZ gives YZ a conductance of
+  I/Ut at every corner.
+- CZ at 20x20 um left 34.3 deg at ff, 125 C, 1.32 V with every plate on VK
+  (code 15), which set it at 40x40 um (60.2 deg there).
+- With the copies, CC stays at 8x8 um; 2x2 um (section 22) is not needed,
+  and in a kick deck it deepened VK's dip after the kick.
+- Off the five corners the vkloop deck gives 60.2 to 90.1 deg standby and
+  60.8 to 79.8 deg boosted (tt, ss, sf, fs and ff at 125 C, ff at -40 and
+  27 C, code 15).
+
+Costs: the start-up at ff_hot moves from 2456 to 2846 us (vkstart, under
+its 3 ms), since VK follows VREF's ringing about 1 mV wider; and the block's
+.op lands on the false point (section 20) at more points (ss at 1.08 V from
+-40 to 27 C in the block bench, and tt at code 15 in settle.py), which
+settle.py's run-on leaves at 19 to 60 s of CPU each.
+
+**The plate reference's core relaxed with mismatch.** The three seeded
+runs of the margin bench that gave no value in the whole run of commit
+3f38e9b (ff_hot seeds 14 and 40, sf_cold seed 40) were run again alone
+(benches/margin.py with signoff's header and the seed, schematic,
+2026-12-25). Their kick block never settles: neither a 12 ms run-on nor a
+power-up from VDD at 0 V (the way the part starts) reached a state inside
+settle.py's band. A 30 ms power-up of ff seed 40 at 27 C, 1.08 V showed why:
+the core is in a relaxation oscillation with a period of several
+milliseconds, VREF swinging from 0.58 to 1.03 V, PG from 0.84 to 0.94 V and
+NBI from 0.08 to 0.19 V, with Z high (start-up released).
+
+The core amplifier compares RB, the negative-feedback branch (R1 and JB),
+with EA, the positive one (JA). The kit's model gives R1 (rhigh 0.5/26000)
+about 1.2 pF to substrate at each end, which puts a pole of 1 to 2 kHz on
+RB, while EA, loaded only by JA, follows the core current at once. Above
+that pole EA leads RB and the loop's net feedback turns positive. The
+crossover scales with the amplifier's tail, a copy of the core current
+through minimum NMOS: 112 Hz at ss_cold and 2 kHz at ff_hot, and the tail
+copy's mismatch moves it by two to three times. With the loop broken at PG
+the phase margin was 30 deg at ff, 27 C and 10 deg at ff_hot nominal, and
+-19.7, -16.1 and +0.4 deg for the three seeds. Once unstable the core
+relaxes in large swings, since the tail starves at low current.
+
+Fix: CEA, 4 pF (cmim 52x52 um) from EA to VDD, makes EA the slower input.
+With it the loop has 69.3 deg at tt, 82.1 at ss_cold, 35.3 at ff_hot, 71.8
+at sf_cold, 80.1 at fs_cold and 58.6 at ff, 27 C, and the worst of seeds 1
+to 8 at ff and sf, 27 and -40 C and ff, 125 C, 1.32 V is 28 deg (-2.3 deg
+before: seeds 7 and 8 at ff, 125 C oscillated too). The three seeds settle
+in 1.0 to 1.8 ms of a power-up (VREF / VK 0.7222 / 0.7210, 0.7110 / 0.7120
+and 0.7753 / 0.7761 V), and 32 power-ups of seeds 1 to 8 at ff and sf, 27
+and -40 C settle within 2 % in 0.53 to 2.39 ms. The settled levels are
+those of section 18 to 0.1 mV, and the standby current is unchanged. The
+attempts (standalone kick_vref deck, the same seeds' draws) are given in
+the table below.
+
+| Attempt | The three seeds | Core loop margin of the seeds (deg) | vkstart |
+|---|---|---|---|
+| none | oscillate | -19.7 / -16.1 / +0.4 | started at every corner |
+| 0.5 pF from EA to VSS | oscillate | - | - |
+| 1.5 pF from EA to VSS | two still ripple 7 and 20 mV | 12.9 / 15.9 / 27.3 | - |
+| 3 to 4 pF from EA to VSS | settle; at low current EA lags after the power-up overshoot and the core creeps in a low-current state for up to 6.3 ms | 37.0 / 38.3 / 47.2 | - |
+| 2 pF between EA and RB | worse | -24 / -20 / -4 | - |
+| 30 Mohm in series with CPG alone | not mended | 7.4 / 10.8 / 26.8 | - |
+| 4 pF EA to VDD and 11 Mohm in series with CPG | settle | 48.1 / 48.6 / 57.3 | ss_cold not started (VK 3 % high at 2514 us): the core starts 0.6 ms later cold |
+| 4 pF EA to VDD (built) | settle in 1.0-1.8 ms | 35.5 / 36.7 / 48.9 | started at every corner with the regulator change above |
+
+Cost: 52 x 52 um of MIM, and a VDD step now couples into EA through 4 pF,
+which was not simulated. With this change alone, vkstart at ss_cold ended
+with VK 2.2 % above VREF at 4 ms (not started), since VREF no longer dips
+3.5 mV at 2.5 ms and VK falls only through the current-limited sink; with
+the regulator change above as well, VK ends 1.9 % above VREF and the corner
+starts (1634.8 us), inside the bench's 2 % by 0.1 %.
+
+**Hold margin: a longer PL alone.** PL at 0.15/0.5 um was the first
+candidate of the cell study (section 7) and was measured on its own in the
+array for the first time. The single-cell study (`python3
+study/cell_mismatch.py --cell study/candidates/bitcell_first.spice --sizes
+pll=0.5 --seeds 40`, likewise pll=1.0, 74 s of wall time each), the snm
+bench at ff_hot (`signoff sim -j 4 signoff/gopzero.toml snm --corner
+ff_hot`, 27 s) and the erase bench at fs_cold, the corner of the highest
+well bias (`signoff sim signoff/gopzero.toml erase --corner fs_cold`,
+17-20 CPU-minutes), each on a copy with only PL's length changed in
+xschem/bitcell.sch (schematic, 2026-12-25), gave the figures in the table
+below.
+
+| PL | hold_snm at ff_hot, 125 C (mV) | flip kick ss, -40 C, 1.32 V, nominal / worst (mV) | well_fbb at fs_cold (mV) | erase time at fs_cold (ns) | leakage a cell at 0, ff, 125 C (nA) |
+|---|---|---|---|---|---|
+| 0.15/0.13 (built) | 184.2 | 503 / 541 | 367.5 | 4.32 | 8.74 |
+| 0.15/0.5 | 202.3 | 503 / 541 | **428.2** | 4.70 | 6.33 |
+| 0.15/1.0 | 207.9 | 503 / 541 | **516.1** | 5.02 | 6.09 |
+
+The longer PL meets hold_snm and leaves the flip kick where it was, but its
+gate couples each flipping cell's falling QB into NWE, and at fs_cold the
+well is pulled past the specification's 400 mV (61 and 149 mV more than
+with the first cell). The stacked cell of section 7 failed the same way
+(419.7 mV at tt). A smaller share capacitor in the well driver would take
+back the coupled drop only by lowering the bias at the flip at every
+corner, which the erase margin at ff_hot and fs_cold (41.8 and 43.0 mV)
+cannot spare, and the well driver's diode clamp sits near 0.5 V at slow-p,
+cold. With these three attempts (the stacked cell, PL 0.15/0.5 and PL
+0.15/1.0) hold_snm stays pending at 184.2 mV with the first cell.
+
+**The margin bench's drivers with the mended core.** With CEA in place the
+three seeds were run again alone (as above, 2026-12-25): ff_hot seed 14
+gave 87.7 mV (82 s of CPU) and sf_cold seed 40 117.9 mV, 105.6 mV at
+1.32 V (163 s). ff_hot seed 40 settled (VREF 0.7222 V, VK 0.7211 V at 27 C)
+but the drivers' .op led by that state's nodesets still fell to a false
+point with VREF at 1.005 V and VK at 0.922 V, with source stepping and with
+tight tolerances alike. benches/margin.py now runs each code of such a
+drivers' run from its own settled state held as .ic through the .op: seed
+40 then gave 99.0 mV (317 s of CPU). Twelve seeds at ff_hot (`signoff sim
+-j 4 signoff/gopzero.toml margin --corner ff_hot --samples 12`) gave 41.8
+to 105.8 mV, lowest at seed 7 as in the last whole run, with none falling
+to that path.
+
+A power-up of the kick block from VDD at 0 V was also tried as a last step
+of benches/settle.py before the core was mended; it reached the same
+oscillation as the run-on and was not kept.
+
+**read_access_mismatch, sf_cold -40 C seed 20.** `show all` and `showmod
+all` after the failed .op found every device's instance parameters (w, l,
+delvto, factuo) and every model parameter finite; delvto lay within
+-71 and +91 mV (3.3 sigma of a minimum device). The NaN arises in the first
+load of the matrix, and which device gives it was not found. The run reads
+when it starts from the stored states instead of an .op (`tran ... uic`):
+0.403 ns with 270 mV of split at SAE (104 s of CPU with the failed .op). The
+read bench now does so wherever its .op fails, and prints started_from_ic.
+Its 20 seeds at sf_cold, -40 C (`signoff sim -j 4 signoff/gopzero.toml read
+--corner sf_cold --samples 20 --at temp=-40`, 3.8 minutes of wall time)
+read within 0.390 to 0.443 ns.
