@@ -13,9 +13,10 @@ point with VREF near 0.37-0.49 V and the start-up node Z half way, which a
 transient leaves (design notes, sections 18 and 20). A state is taken only
 when VREF is above 0.5 V and VK within 4 % of it; otherwise the kick block
 runs 3 ms from that point at its supply, and an .op led by nodesets from
-the end of that run gives the settled state (6 ms where that .op falls back
-to the false point, and the run's own end where it does so again). Each
-state is worked out once a process for its code, temperature and supply.
+the end of that run (VK's net set to VREF, see led()) gives the settled
+state (6 ms where that .op falls back to the false point, and the run's own
+end where it does so again). Each state is worked out once a process for
+its code, temperature and supply.
 """
 
 import os
@@ -67,6 +68,10 @@ RELAX_STOPS = (3e-3, 6e-3)
 # the regulator leaves VK up to 2.1 % under VREF at ff, 125 C (code 11: the
 # bank's leakage through the pass); the false points sit 30 % or more low
 VK_TOLERANCE = 0.04
+# the regulator's OTA output and the nodes it couples to (CZ, JZ's copy)
+REGULATOR_FREE = ("xvref.y", "xvref.yc", "xvref.yz", "xvref.xcz.1")
+# nodes within 0.1 mV of VK at the end of a run-on sit on VK's net
+VK_NET = 1e-4
 
 
 def _trims(code):
@@ -119,6 +124,28 @@ def _relaxed(code, temp, vdd, name, stop):
     return last_point(os.path.join(spicerun.folder(), raw))
 
 
+def led(ended):
+    """Nodesets for the .op that follows a run-on: the run's end, with the
+    regulator's output where its loop drives it.
+
+    After 3 ms the reference has settled but the regulator is still slewing
+    (tt, code 15: VK 7.6 mV above VREF and the OTA's output Y at 1.12 V
+    against 0.99 V settled), and an .op led from there fell back to the false
+    point. VK and every node that sits on it (the plates, the bank, the ready
+    detector's replica) are set to VREF, and the OTA's output and the nodes
+    coupled to it are left to Newton.
+    """
+    if "vk" not in ended or "vref" not in ended:
+        raise spicerun.SimulationError("the run-on's end has no VREF or VK")
+    vk, vref = ended["vk"], ended["vref"]
+    nodes = {}
+    for node, value in ended.items():
+        if node in REGULATOR_FREE:
+            continue
+        nodes[node] = vref if abs(value - vk) < VK_NET else value
+    return nodes
+
+
 def expected_vref(temp):
     """The settled plate reference at a temperature (C), from the line above."""
     return VREF_AT_MINUS40 + VREF_SLOPE * (temp + 40.0)
@@ -167,7 +194,7 @@ def _settle(code, temp, vdd, name):
     for stop in RELAX_STOPS:
         ended = _relaxed(code, temp, vdd, "{}_relax{:g}".format(name, stop * 1e3), stop)
         try:
-            nodes = _operating_point(code, temp, vdd, "{}_led{:g}".format(name, stop * 1e3), ended)
+            nodes = _operating_point(code, temp, vdd, "{}_led{:g}".format(name, stop * 1e3), led(ended))
         except spicerun.SimulationError:
             # the led .op itself stopped once (sf, 27 C, 1.08 V, a seeded run)
             continue

@@ -71,3 +71,33 @@ def test_vk_off_vref_is_not_settled_either_way():
 def test_missing_vk_fails():
     with pytest.raises(spicerun.SimulationError):
         settle.settled({"vref": 0.71}, 27)
+
+
+# end of a 3 ms run-on at tt, code 15 (figures rounded from the run)
+RUN_ON_END = {"vref": 0.7126, "vk": 0.7178, "xbank.xu0_0.p": 0.71780, "xready.r": 0.71779,
+              "xvref.z": 1.1989, "xvref.y": 1.1223, "xvref.yc": 0.8812, "xvref.yz": 0.4937,
+              "xvref.xcz.1": 1.1223, "xvref.ea": 0.5906}
+
+
+def test_led_nodesets_put_vk_net_on_vref():
+    nodes = settle.led(RUN_ON_END)
+    assert nodes["vk"] == nodes["xbank.xu0_0.p"] == nodes["xready.r"] == pytest.approx(0.7126)
+    assert nodes["vref"] == pytest.approx(0.7126)
+    assert nodes["xvref.z"] == pytest.approx(1.1989)
+    assert nodes["xvref.ea"] == pytest.approx(0.5906)
+
+
+def test_led_nodesets_leave_the_ota_output_free():
+    nodes = settle.led(RUN_ON_END)
+    assert not {"xvref.y", "xvref.yc", "xvref.yz", "xvref.xcz.1"} & set(nodes)
+
+
+def test_led_nodesets_keep_a_node_off_vk():
+    # a node 1 mV from VK is not on VK's net
+    nodes = settle.led(dict(RUN_ON_END, **{"xready.tl": 0.7168}))
+    assert nodes["xready.tl"] == pytest.approx(0.7168)
+
+
+def test_led_nodesets_without_vk_fail():
+    with pytest.raises(spicerun.SimulationError):
+        settle.led({"vref": 0.7126, "xvref.z": 1.2})
