@@ -425,8 +425,8 @@ trapezoidal integration (node d0). Each bench pin driver fed its first
 inverter's gate through 100 ohm with nothing but the gate's own capacitance,
 a 0.3 ps pole. Fix: 20 fF on that node (benches/pindrv.inc). The same run
 then finished with the 1 ns limit in 116.7 s wall against 131.5 s with the
-0.1 ns limit and no capacitor (tt, checkerboard, code 15, 85 ns, run by hand
-on 2026-12-24 with a loaded machine).
+0.1 ns limit and no capacitor (tt, checkerboard, code 15, 85 ns, one ngspice run
+on 2026-12-24 on a loaded machine).
 
 **The trim lands at code 11 at tt because of the flip charge, not the bitline
 leak.** With the wordlines on RAIL and no periphery leak left, the erase bench
@@ -884,7 +884,7 @@ Design failures found on the way:
 ## 19. The whole run of this step
 
 The whole CI on a clean clone of commit 3e429dc (`HOME=$(mktemp -d) CI=true
-bash .ci/run`, 2026-12-24, 8 cores) was stopped by hand after 66 minutes,
+bash .ci/run`, 2026-12-24, 8 cores) was ended early after 66 minutes,
 because it would not have finished within CI's 120 minutes. pytest passed
 (72 passed and the back-to-back case as its listed miss, 11.7 minutes, up
 from about 5 with the two new whole-macro cases). By then the erase bench had
@@ -1569,3 +1569,111 @@ read bench now does so wherever its .op fails, and prints started_from_ic.
 Its 20 seeds at sf_cold, -40 C (`signoff sim -j 4 signoff/gopzero.toml read
 --corner sf_cold --samples 20 --at temp=-40`, 3.8 minutes of wall time)
 read within 0.390 to 0.443 ns.
+
+## 24. The final whole runs of this step
+
+**Whole CI of commit 016493e, ended early at 78 minutes.** A clean clone
+(`HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-25, 8 cores, started
+12:09 UTC) was ended early at 13:27, 78 minutes in, with the macro
+bench's ss_cold, ff_hot and tt runs still going and 18 of the margin
+bench's 200 folders begun. It gave no sign-off figures. What it showed:
+
+- pytest took 41.4 minutes beside signoff (94 passed, the back-to-back case
+  as its listed miss), against 23.2 in the run of commit 3f38e9b. Its long
+  pole is test_back_to_back_tamper, 670 ns of the whole macro, 41 minutes of
+  wall time on a loaded machine.
+- Every process that needs the kick block's state at tt and code 15 (the
+  macro bench at tt, and the first case of each pytest worker) went through
+  the false point, the 3 ms run-on, a led .op that fell back again, the 6 ms
+  run-on and a second led .op: 8 minutes of wall time before each run began.
+- Two macro runs stopped under trapezoidal integration, each on a too small
+  timestep at node cen: sf_cold's inverse checkerboard at 212.17 ns (after
+  34 minutes of wall time) and fs_cold's at 496.41 ns. Each was run again
+  from the start under gear (spicerun's retry), which put those corners'
+  folders past 75 minutes on their own.
+
+**The stop at node cen, seen.** The sf_cold deck of that run, with every
+node saved from 200 ns (`ngspice -b`, 2026-12-25), stops at 212.172 ns as in
+the whole run. CEN is held low by its pin driver from 17.6 to 337.5 ns, and
+for the last 1.5 ns before the stop every step sits at the 0.1 ns limit
+while CEN alternates in sign from step to step (+0.21, -0.15, +0.11, -0.07,
++0.05 mV) and the internal gate node of the driver's output NMOS (the
+model's gate-resistance node) alternates about 1.08 V by +-0.17 mV: the
+ringing of trapezoidal integration on a pole much faster than the step. The
+pin driver gave both its inner node M and its output a pole of a few
+picoseconds (the driver's on-resistance against the next gate alone), as it
+had given its input node G a 0.3 ps pole before (section 9).
+
+The fixes tried on the two stopped decks (`ngspice -b` on a copy of each,
+only benches/pindrv.inc changed, 2026-12-25, four to six runs side by side):
+
+| Pin driver | sf_cold inverse (586 ns) | fs_cold inverse (586 ns) |
+|---|---|---|
+| as built | stops 212.17 ns (cen) | stops 496.41 ns (cen) |
+| 20 fF on the pin | runs through (29.5 CPU-minutes, partly on a loaded machine) | past 457 ns when ended early; the whole run below is its test |
+| 200 ohm and 20 fF on the pin | stops 252.28 ns (xdclk.m, the clock driver's inner node) | ended early at 187 ns |
+| 20 fF on the inner node M and on the pin | past 275 ns when ended early | past 236 ns when ended early |
+
+The last row was taken first and run as a whole CI (clean clone of commit
+f947b44, 2026-12-25, 13:52 UTC). pytest passed (98 and the listed miss, 37.3
+minutes) and no macro run had fallen back to gear after 21 CPU-minutes
+each, but the erase bench at ff_hot failed: its first trim run (checkerboard,
+code 7, 27 C, 1.08 V) stopped on a too small timestep at 27.53 ns under gear
+and at 27.55 ns under trapezoidal integration, both at xdclk.g, the clock
+driver's gate node, at a clock edge. The run was ended early about 53
+minutes in.
+That deck with the driver of 20 fF on the pin alone, and with the driver
+as built, ran through its 85 ns, as did the first trim deck of each other
+corner with 20 fF on the pin alone (`ngspice -b`, about 2 minutes each).
+With 20 fF on the pin as well as on its gate node (the wiring of the route
+to the pin), into 3 fF at tt, 1.2 V, 27 C (one driver and a capacitor,
+`ngspice -b`, 2026-12-25), the driver's 10-90 % edges slow from 24 to 89 ps
+and its delay from 65 to 98 ps, against the 5 ns cycle of the benches' pin
+sequences. That driver was committed (ec9e6e3) and run as a whole CI; what
+that run showed follows.
+
+**The led .op after a run-on.** At tt and code 15 the 3 ms run-on ends with
+the reference settled (VREF 0.7126 V) but the regulator still slewing: VK
+7.6 mV above VREF and the OTA's output Y at 1.12 V against 0.99 V settled
+(the CZ copy on Y, section 23, slows it). An .op led by that end fell back to
+the false point (VREF 0.381 V); led by the 6 ms end it converged. Tried on
+the 3 ms end (`ngspice` through settle._operating_point, 2026-12-25):
+
+| Nodesets | .op lands at |
+|---|---|
+| the 3 ms end as it is | false point, VREF 0.381 V |
+| only VREF, VK and Z from the line in temperature | false point, VREF 0.392 V |
+| the reference's own nodes only | false point, VREF 0.381 V |
+| the 3 ms end, with Y and VK from the 6 ms end | settled, VREF 0.7104 V, VK 0.7094 V |
+| the 3 ms end, VK's net at VREF, Y and its coupled nodes left free (built) | settled, VREF 0.7104 V, VK 0.7094 V |
+
+settle.led() now builds the led .op's nodesets that way (pytest cases on a
+known end state, a node off VK's net, and an end without VK). The state is
+the one the 6 ms path reached, to 0.1 mV; settling tt at code 15 takes 93 s
+of CPU against 161 s before (one process each, 2026-12-25).
+
+**20 fF on the pins moves the start of every whole-macro run.** The whole
+CI of commit ec9e6e3 (clean clone, 2026-12-25, started 14:47 UTC) failed:
+pytest's test_release_bump_code15_high_supply gave +124.9 mV at tt against
+50 mV (it passed in the run of commit f947b44 and in every earlier whole
+run), and the erase bench at ff_hot erased nothing (cells_one -1, RAIL
+-0.210 V at code 12 and +0.163 V after release) and at sf_cold, 1.32 V
+left no cell at 1 (cells_one_high_supply 0). The release deck of the two
+runs differs only in the pin driver. The macro runs start with uic from
+stored cells and the settled kick block, and every pin and each driver's
+inner nodes start at 0 V until the drivers charge them; with 20 fF on each
+pin that start moves the kick block (RAIL -0.121 V at 0.5 ns against
+-0.020 V), and at the tamper edge 20 ns later the kick reaches only
+-0.311 V (-0.538 V in the f947b44 run), and RAIL rises to +124.9 mV after
+release. The same deck with each pin, its driver's gate node and its inner
+node started at the levels of its source (`.ic`, `ngspice -b`, 3.0
+CPU-minutes, 2026-12-25) starts clean (RAIL +0.001 V at 0.5 ns), kicks to
+-0.552 V and rises only 4.6 mV after release.
+
+The pin driver is back as it was in commit 016493e (20 fF on its gate node
+alone), so the sf_cold and fs_cold macro runs that stop under trapezoidal
+integration at node cen run again under gear, at the cost of wall time.
+Both fixes found here, 20 fF on the pin and a start with every pin at its
+source's level, move the start of every whole-macro run, erase bench
+included, and need a whole run together; none could be made in this step.
+They stand in signoff/pending (ci.time, modes.pin_start).
