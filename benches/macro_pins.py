@@ -48,6 +48,22 @@ def macro(waves, initial, ramp=None):
     return "\n".join(lines)
 
 
+def pin_ic(initial):
+    """.ic lines that start each pin, its driver's gate node and inner node at
+    the levels of its source, for runs that start with uic from a powered part.
+
+    Left at 0 V, the pins charge through their drivers in the first
+    picoseconds of the run, and with 20 fF on each pin that start moved the
+    kick block enough to lose the erase at ff_hot (design notes, section 24).
+    """
+    lines = []
+    for pin in INPUTS:
+        high = initial.get(pin, 0)
+        level, inverse = ("{vdd}", "0") if high else ("0", "{vdd}")
+        lines.append(".ic v({p})={l} v(xd{p}.g)={l} v(xd{p}.m)={i}".format(p=pin.lower(), l=level, i=inverse))
+    return "\n".join(lines)
+
+
 def code_levels(code):
     return {"TRIM{}".format(k): (code >> k) & 1 for k in range(4)}
 
@@ -67,6 +83,8 @@ def simulate(waves, initial, vectors, stop, name, pattern="zeros", step="0.05n",
 
     code = sum(initial.get("TRIM{}".format(k), 0) << k for k in range(4))
     settled = "" if ramp else settle.kick_ic("xtop.xkick", code, temp, vdd, name=name + "_settle")
+    if not ramp:
+        settled += "\n" + pin_ic(initial)
     probes = " ".join(v if v.startswith("i(") else "v({})".format(v) for v in vectors)
     text = "\n".join([
         "* {}".format(name),

@@ -9,8 +9,10 @@ review of revision 2 (R2-1 to R2-4, its lesser observations, and two faults
 of the first margin bench, MB-1 and MB-2). Every finding is listed once
 below, with the fix in the design, the bench, test or study that covers it,
 and its state. Bench names are those of signoff/gopzero.toml and tests those
-of tests/. Figures are from the schematic; the whole run named in the table
-is the last whole CI run recorded in the design notes, section 23.
+of tests/. Figures are from the schematic; whole-run figures are those of
+the last whole CI run that finished (commit 3f38e9b, design notes, section
+22), and later figures name their runs in the design notes, sections 23 and
+24.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +105,10 @@ is the last whole CI run recorded in the design notes, section 23.
      - Benches carry only the blocks their row needs; shorter runs; trim by
        bisection; macro runs under trapezoidal integration.
      - design notes, sections 15, 22 and 23
-     - inside 75 minutes on 8 cores, above the 240 CPU-minutes aimed at
-       (signoff/pending, ci.time)
+     - 58.3 minutes and 460.8 CPU-minutes in the last whole run that
+       finished; the whole run of commit 016493e passed 75 minutes, with two
+       macro runs stopped under trapezoidal integration and begun again
+       under gear (signoff/pending, ci.time; design notes, section 24)
    * - DR-L1
      - Plates rising fast through the holder lift RAIL at release.
      - lesser
@@ -204,8 +208,8 @@ is the last whole CI run recorded in the design notes, section 23.
        loop and start-up rows for the regulator.
      - vkloop and vkstart benches (rows vk_loop_stability, vk_startup);
        test_power_up_then_early_tamper, test_back_to_back_tamper
-     - both rows met at every corner; the back-to-back case is a listed
-       miss, and the power-up case fails at ss_cold, where the erase
+     - both rows met at every corner (vkloop 65.7 to 91.8 deg, design
+       notes section 23); the back-to-back case is a listed miss, and the power-up case fails at ss_cold, where the erase
        sequencer powers up running (signoff/pending, modes.back_to_back
        and modes.corners)
    * - R2-4

@@ -1,0 +1,21 @@
+# ==============================================================================
+# tests/test_macro_pins.py    start state of the whole-macro benches' pins
+# ==============================================================================
+from benches import macro_pins
+
+
+def test_pin_ic_starts_a_high_pin_high_and_its_inner_node_low():
+    lines = macro_pins.pin_ic({"CEN": 1}).split("\n")
+    assert ".ic v(cen)={vdd} v(xdcen.g)={vdd} v(xdcen.m)=0" in lines
+
+
+def test_pin_ic_starts_a_low_pin_low_and_its_inner_node_high():
+    lines = macro_pins.pin_ic({"CEN": 1}).split("\n")
+    assert ".ic v(clk)=0 v(xdclk.g)=0 v(xdclk.m)={vdd}" in lines
+
+
+def test_pin_ic_covers_every_input_pin_once():
+    lines = macro_pins.pin_ic(macro_pins.code_levels(15)).split("\n")
+    assert len(lines) == len(macro_pins.INPUTS) == 21
+    assert ".ic v(trim3)={vdd} v(xdtrim3.g)={vdd} v(xdtrim3.m)=0" in lines
+    assert ".ic v(tamper)=0 v(xdtamper.g)=0 v(xdtamper.m)={vdd}" in lines

@@ -47,11 +47,15 @@ The macro's pins are listed in the table below.
 
 Every figure below is from the schematic (no layout is drawn yet). No figure
 comes from an extracted layout or from the model, which is not built yet.
-The figures are from the last whole CI run (clean clone of commit 3f38e9b,
-`HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-25, 8 cores: 58.3 minutes,
-460.8 CPU-minutes, SIGNOFF OPEN) unless a row says otherwise; the design
-notes, section 22, give the run and its costs. signoff/pending lists every
-row not met, with its figure.
+The figures are from the last whole CI run that finished (clean clone of
+commit 3f38e9b, `HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-25,
+8 cores: 58.3 minutes, 460.8 CPU-minutes, SIGNOFF OPEN) unless a row says
+otherwise; the design notes, section 22, give the run and its costs. The
+reference and regulator changed after it (design notes, section 23), and
+the whole runs made since did not finish (section 24), so the rows of the
+erase, macro, margin and read benches are not yet shown on the present
+circuit as a whole. signoff/pending lists every row not met, with its
+figure.
 
 | Row (the specification's limit) | Figure | Bench | Met |
 |---|---|---|---|
@@ -62,18 +66,19 @@ row not met, with its figure.
 | well_fbb (400 mV) | 367.5 mV at fs_cold, 322.9 mV at ff_hot, 300.3 mV at ss_cold | erase | yes |
 | rail_limit (-0.6 V) | -0.5997 V at fs_cold (0.3 mV inside), -0.589 V at ss_cold, -0.587 V at sf_cold, -0.550 V at tt, -0.444 V at ff_hot | erase | yes |
 | erase_energy (25 pJ, tt) | 19.16 pJ | erase | yes |
-| erase_margin (30 mV, 40 seeds) | lowest 41.8 mV at ff_hot, 43.0 at fs_cold, 59.5 at sf_cold, 62.9 at ss_cold, 65.7 at tt; no value for ss_cold seed 16 (rejected by the trim) and for ff_hot seeds 14 and 40 and sf_cold seed 40 (no settled state of the kick block) | margin | no |
+| erase_margin (30 mV, 40 seeds) | lowest 41.8 mV at ff_hot, 43.0 at fs_cold, 59.5 at sf_cold, 62.9 at ss_cold, 65.7 at tt; no value for ss_cold seed 16 (rejected by the trim); ff_hot seeds 14 and 40 and sf_cold seed 40, without a value in that run, give 87.7, 99.0 and 117.9 mV alone with the mended reference core (design notes, section 23) | margin | no |
 | read_access (4 ns) | 0.51 ns at ss_cold, -40 C | read | yes |
 | hold_snm (200 mV, mean - 3 sigma) | 184.2 mV at ff_hot, 125 C | snm | no |
 | standby_leakage (600 nA, ff_hot) | 2,792.5 nA | leak | no |
-| vk_loop_stability (45 deg) | 15.3 deg at ff_hot in standby; boosted 33.5 deg at tt and 34.8 deg at sf_cold | vkloop | no |
+| vk_loop_stability (45 deg) | 65.7 deg at fs_cold (worst of standby and boosted at every corner; 65.7 to 82.4 deg standby, 68.1 to 91.8 deg boosted), `signoff sim signoff/gopzero.toml vkloop --corner C` on commit 0e5f3c8, 2026-12-25 | vkloop | yes |
 | vk_startup | started at all five corners, 1728 to 2701 us | vkstart | yes |
 | model_agreement, trim_code, logic and flow rows | not built yet | | no |
 
 The project adds rows of its own: kick_rail_leak (the column periphery's
 current into the kicked rail, 5.14 nA at ff_hot against 400 nA),
-read_access_mismatch (79 of 80 seeded runs within 4 ns; sf_cold, -40 C,
-seed 20 gives no value), read_rail_bounce (8.85 mV), and the erase and
+read_access_mismatch (79 of 80 seeded runs within 4 ns in that run; sf_cold,
+-40 C, seed 20 gave no value, and reads in 0.403 ns since the read bench
+starts such a run from the stored states, design notes section 23), read_rail_bounce (8.85 mV), and the erase and
 margin rows at 1.32 V, -40 C on slow-n parts (512 cells; lowest margin
 45.9 mV at ss_cold and 48.1 mV at sf_cold, ss_cold seed 16 rejected by the
 trim and sf_cold seed 40 without a settled state).

@@ -1670,10 +1670,50 @@ node started at the levels of its source (`.ic`, `ngspice -b`, 3.0
 CPU-minutes, 2026-12-25) starts clean (RAIL +0.001 V at 0.5 ns), kicks to
 -0.552 V and rises only 4.6 mV after release.
 
-The pin driver is back as it was in commit 016493e (20 fF on its gate node
-alone), so the sf_cold and fs_cold macro runs that stop under trapezoidal
-integration at node cen run again under gear, at the cost of wall time.
-Both fixes found here, 20 fF on the pin and a start with every pin at its
-source's level, move the start of every whole-macro run, erase bench
-included, and need a whole run together; none could be made in this step.
-They stand in signoff/pending (ci.time, modes.pin_start).
+The driver as built before (gate node alone loaded) cannot stay either: the
+sf_cold and fs_cold macro runs stop under trapezoidal integration at node
+cen, and their gear retries from the start put those folders past the
+bench's 90 minutes (sf_cold's gear run had not ended 44 minutes after it
+began in the run of commit 016493e). Both fixes are therefore built
+together: the pin driver keeps 20 fF on the pin, and
+benches/macro_pins.py (pin_ic, with pytest cases) starts every pin, its
+driver's gate node and its inner node at the levels of its source in every
+run that starts with uic (not in the power-up runs, which start from 0 V).
+Checked on the cases that failed (the commit after 0e5f3c8, schematic,
+2026-12-25): `signoff sim -j 4 signoff/gopzero.toml erase --corner ff_hot`
+erases all 512 cells (trim code 11, 3.93 ns, RAIL -0.4508 V at code 15,
+well bias 322.5 mV, RAIL +73.1 mV after release as in section 23);
+`--corner sf_cold` erases 512 at 1.08 V and 512 at 1.32 V (trim code 14,
+5.96 ns, RAIL -0.5875 V); test_release_bump_code15_high_supply at tt gives
+5.8 mV (155 s) and test_tamper_mid_read passes (562 s). No whole run of this pair was made in this
+step; the macro and mode runs at every corner are its open test
+(signoff/pending, ci.time).
+
+**CPU of the benches in the whole runs of this section.** signoff reports no
+CPU per bench, so the cumulative CPU of every ngspice process was sampled
+from /proc every 0.5 s during the runs of commits f947b44 and ec9e6e3 and
+summed by run folder (processes shorter than the sampling step are missed;
+pytest's own Python is not counted). Neither run finished, so these are
+lower bounds for the benches that had not ended:
+
+| Bench | f947b44, ended at about 53 min (CPU-min, processes) | ec9e6e3, ended at 65 min (CPU-min, processes) |
+|---|---|---|
+| macro | 215.7 (14), ten runs at about 21 CPU-minutes each, unfinished | 306.3 (17), ten runs at 29 to 31 CPU-minutes each, unfinished |
+| erase | 129.8 (71), unfinished | 154.8 (104), four corners whole, fs_cold unfinished |
+| pytest (its ngspice runs) | 63.1 (26), unfinished | 51.7 (25), whole (39.2 minutes of wall time) |
+| margin | 0.2 (1) | 25.2 (805), 21 of 200 folders begun |
+
+A macro run took 1,227 s of CPU alone at tt in the run of commit 3f38e9b
+(section 21); in these runs, ten side by side with the erase bench and
+pytest on 8 cores, each passed 29 CPU-minutes without ending. Whether the
+reference's new nodes (section 23) or the load raised the CPU a run was not
+measured. The whole CI of the present commit is expected past 75 minutes on
+8 cores, and its CPU at about 600 CPU-minutes, 2.5 times the 240 aimed at
+(signoff/pending, ci.time).
+
+**The regulator's loop on the present commit.** `signoff sim -j 1
+signoff/gopzero.toml vkloop --corner C` for each corner (commit 0e5f3c8,
+schematic, 2026-12-25): standby / boosted phase margin 70.1 / 68.1 deg at
+tt, 75.7 / 91.8 at ss_cold, 82.4 / 71.3 at ff_hot, 77.8 / 73.5 at sf_cold,
+65.7 / 79.8 at fs_cold; vk_loop_stability is met at every corner (worst
+65.7 deg, fs_cold standby) and leaves signoff/pending.
