@@ -1672,9 +1672,9 @@ CPU-minutes, 2026-12-25) starts clean (RAIL +0.001 V at 0.5 ns), kicks to
 
 The driver as built before (gate node alone loaded) cannot stay either: the
 sf_cold and fs_cold macro runs stop under trapezoidal integration at node
-cen, and their gear retries from the start put those folders past the
-bench's 90 minutes (sf_cold's gear run had not ended 44 minutes after it
-began in the run of commit 016493e). Both fixes are therefore built
+cen, and their gear retries start from the beginning: in the run of
+commit 016493e sf_cold's folder had run 78 of the bench's 90 minutes when
+the run ended, its gear run unfinished after 44. Both fixes are therefore built
 together: the pin driver keeps 20 fF on the pin, and
 benches/macro_pins.py (pin_ic, with pytest cases) starts every pin, its
 driver's gate node and its inner node at the levels of its source in every
