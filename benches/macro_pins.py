@@ -48,7 +48,7 @@ def macro(waves, initial, ramp=None):
     return "\n".join(lines)
 
 
-def pin_ic(initial):
+def pin_ic(initial, pins=INPUTS):
     """.ic lines that start each pin, its driver's gate node and inner node at
     the levels of its source, for runs that start with uic from a powered part.
 
@@ -57,7 +57,7 @@ def pin_ic(initial):
     kick block enough to lose the erase at ff_hot (design notes, section 24).
     """
     lines = []
-    for pin in INPUTS:
+    for pin in pins:
         high = initial.get(pin, 0)
         level, inverse = ("{vdd}", "0") if high else ("0", "{vdd}")
         lines.append(".ic v({p})={l} v(xd{p}.g)={l} v(xd{p}.m)={i}".format(p=pin.lower(), l=level, i=inverse))

@@ -18,7 +18,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import spicerun, sequence  # noqa: E402
+from benches import macro_pins, sequence, spicerun  # noqa: E402
 from meas import crossing  # noqa: E402
 
 INPUTS = ["CLK", "CEN", "WEN", "A0", "ERASE"]
@@ -114,6 +114,10 @@ def deck(seq, stop, name, uic=False):
         lines.append(".ic v(xcol.{c}.q)={q} v(xcol.{c}.qb)={qb}".format(
             c=cell, q="{vdd}" if bit else "0", qb="0" if bit else "{vdd}"))
     lines.append(".ic v(xctrl.cyq)=0 v(q7)={vdd} v(xcol.xsa7.qb)=0")
+    if uic:
+        # the pins and their drivers start at their sources' levels, as in the
+        # whole-macro runs (benches/macro_pins.py)
+        lines.append(macro_pins.pin_ic(seq.initial, INPUTS))
 
     lines += [
         ".control",

@@ -1717,3 +1717,12 @@ schematic, 2026-12-25): standby / boosted phase margin 70.1 / 68.1 deg at
 tt, 75.7 / 91.8 at ss_cold, 82.4 / 71.3 at ff_hot, 77.8 / 73.5 at sf_cold,
 65.7 / 79.8 at fs_cold; vk_loop_stability is met at every corner (worst
 65.7 deg, fs_cold standby) and leaves signoff/pending.
+
+**The read bench's pins.** read.py's pin drivers are the same and now carry
+20 fF on each pin; its ordinary runs take an .op, and the uic path that a
+NaN .op falls back to (section 23) now starts the pins and their drivers at
+their sources' levels as well (pin_ic). With the new driver, sf_cold, -40 C
+seed 20's .op converged and read in 0.4116 ns with 302.9 mV of split
+(`signoff sim -j 4 signoff/gopzero.toml read --corner sf_cold --samples 20
+--at temp=-40`, schematic, 2026-12-25, beside a whole run), so the uic path
+with the pins' start was not exercised.
