@@ -1726,3 +1726,8 @@ seed 20's .op converged and read in 0.4116 ns with 302.9 mV of split
 (`signoff sim -j 4 signoff/gopzero.toml read --corner sf_cold --samples 20
 --at temp=-40`, schematic, 2026-12-25, beside a whole run), so the uic path
 with the pins' start was not exercised.
+In the same 20-seed run seed 8's .op failed instead (gmin and source
+stepping), and its retry under trapezoidal integration (spicerun's method
+swap, which comes before the uic fallback) had not ended when the bench's
+10 minutes ran out, on a machine loaded by a whole run; read_access_mismatch
+stays pending with that, and the other 19 seeds read within 4 ns.
