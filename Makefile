@@ -61,6 +61,8 @@ block: netlist
 	cd build/blocks/$(B) && ngspice -b $(CURDIR)/benches/blocks/$(B).sp 2>&1 | tee run.log
 
 # ---- outside CI: crossings of the ranges, mode changes at every corner ----------
+# The mode changes are whole-macro runs, about 60 CPU-minutes a corner, so CI
+# leaves them to this target: make modes CORNERS=tt runs one corner.
 crossings: netlist
 	$(PYTHON) study/crossings.py
 
@@ -68,7 +70,7 @@ CORNERS := tt ss_cold ff_hot sf_cold fs_cold
 modes: netlist
 	@for corner in $(CORNERS); do \
 	  echo "mode changes at $$corner"; \
-	  GOPZERO_CORNER=$$corner $(PYTHON) -m pytest -q -n 8 -rA tests/test_modes.py; \
+	  GOPZERO_CORNER=$$corner $(PYTHON) -m pytest -q -n 8 -rA -m macro tests/test_modes.py; \
 	done
 
 clean:

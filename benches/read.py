@@ -133,14 +133,15 @@ def deck(seq, stop, name, uic=False):
 
 def simulate(seq, stop, name):
     try:
-        spicerun.run(deck(seq, stop, name), name, minutes=10)
+        spicerun.run(deck(seq, stop, name), name, minutes=4, swap=False)
     except spicerun.SimulationError:
-        # One seeded .op (sf, -40 C, seed 20) is NaN at every node from its first
-        # iteration, under gear and trapezoidal integration alike. The run then
-        # starts from the stored states (uic): the supply is up at t = 0 and the
-        # first clock edge comes 0.5 ns later.
+        # Some seeded .op runs fail (sf, -40 C: seed 20 NaN at every node from
+        # its first iteration under both methods, seed 8 past 10 minutes under
+        # the other method). The run then starts from the stored states (uic)
+        # at once: the supply is up at t = 0 and the first clock edge comes
+        # 0.5 ns later.
         name += "_uic"
-        spicerun.run(deck(seq, stop, name, uic=True), name, minutes=10)
+        spicerun.run(deck(seq, stop, name, uic=True), name, minutes=5)
         print("started_from_ic = 1")
     return crossing.read_wrdata(os.path.join(spicerun.folder(), name + ".txt"), VECTORS)
 

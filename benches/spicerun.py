@@ -73,7 +73,7 @@ def macro_includes():
     return "\n".join(lines)
 
 
-def run(deck, name, minutes=20):
+def run(deck, name, minutes=20, swap=True):
     """Runs one deck in the bench's folder; returns ngspice's output.
 
     A transient run that stops on 'timestep too small' is run once more with
@@ -86,7 +86,7 @@ def run(deck, name, minutes=20):
     """
     output = _run_once(deck, name, minutes)
     transient = re.search(r"(?im)^\s*\.?tran\s", deck)
-    if output is None and transient:
+    if output is None and transient and swap:
         other = other_method(deck)
         if other is not None:
             method, text = other

@@ -20,6 +20,8 @@ ROWS = COLUMNS = 16
 CELLS = ["xtop.xarray.xr{}c{}.q".format(r, c) for r in range(ROWS) for c in range(COLUMNS)]
 PINS = ["q{}".format(k) for k in range(8)]
 BUSY = ["tamper", "busy", "xtop.rail", "xtop.nwe", "xtop.holdoff", "xtop.erase", "xtop.kick", "xtop.rdy"]
+pytestmark = pytest.mark.macro
+
 CORNER = os.environ.get("GOPZERO_CORNER")
 VDD = spicerun.corner(CORNER)[1] if CORNER else 1.2
 # HOLDOFF falls T_E after the edge: 29.6 ns at tt in the tamper block bench
