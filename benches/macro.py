@@ -27,9 +27,6 @@ ERASE_WAIT = 70e-9
 # gear: its rail and time figures moved by up to 1.4 mV and 0.09 ns between
 # the two methods at tt (design notes, section 22).
 METHOD = "trap"
-# Steps of up to 0.5 ns between the clock edges: 26% less CPU than 0.1 ns with
-# KLU over the first 60 ns at ff_hot (design notes, section 25).
-LARGEST = "0.5n"
 VECTORS = ["q{}".format(k) for k in range(8)] + ["busy", "tamper"]
 
 
@@ -55,7 +52,7 @@ def run(inverse):
     seq = build(inverse)
     name = "macro_inverse" if inverse else "macro_checker"
     time, v = macro_pins.simulate(seq.waves, seq.initial, VECTORS, seq.time + 1e-9, name, minutes=90,
-                                  method=METHOD, largest=LARGEST)
+                                  method=METHOD)
     return seq, time, v
 
 

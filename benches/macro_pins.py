@@ -90,8 +90,10 @@ def simulate(waves, initial, vectors, stop, name, pattern="zeros", step="0.05n",
         "* {}".format(name),
         spicerun.header(temp, vdd),
         ".option method={}".format(method) if method else "",
-        # KLU: the same waveforms as the default solver, 12% less CPU (erase at tt)
-        ".option klu",
+        # A pin held at 0 V by its driver failed Newton's 1 uV test at the kick
+        # under gear (erase at tt and ss_cold); 0.1 mV runs through and moves
+        # the erase figures by 10 ps and under 0.1 mV (design notes, section 25).
+        ".option vntol=1e-4",
         spicerun.macro_includes(),
         "" if ramp else ".include {}/benches/ic/top_{}.inc".format(spicerun.ROOT, pattern),
         settled,

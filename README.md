@@ -97,11 +97,14 @@ Two commands cover the work:
 
 - `make sim` runs the macro bench at typical (`signoff sim signoff/gopzero.toml macro --corner tt`).
 - `make test` runs what CI runs: the netlists, the generator checks, then
-  pytest side by side with `signoff run` on each configuration in signoff/.
+  pytest (the measurement tests) side by side with `signoff run` on each
+  configuration in signoff/.
 
 Two longer sweeps stay outside CI, and their results are in
 doc/design-notes.md: `make crossings` runs the short benches at the crossings
-of the ranges, and `make modes` runs the mode-change tests at every corner.
+of the ranges, and `make modes` runs the mode-change tests of the whole macro
+(about 60 CPU-minutes a corner) at every corner, or at one with
+`make modes CORNERS=tt`.
 
 The sign-off is the `signoff` command, a tool the project needs and does not
 contain. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -124,5 +127,5 @@ The project is organised in the folders below.
 | meas/ | crossing-time and SNM measurements |
 | study/ | the single-cell studies, the erase window (window.py with its terms in study/window/) and the crossings |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| tests/ | pytest tests of the measurements and mode changes of the whole macro |
+| tests/ | pytest tests of the measurements, and the mode changes of the whole macro (make modes) |
 | doc/ | design notes, the review table (design_review.rst) and plots |

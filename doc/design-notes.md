@@ -1731,3 +1731,86 @@ stepping), and its retry under trapezoidal integration (spicerun's method
 swap, which comes before the uic fallback) had not ended when the bench's
 10 minutes ran out, on a machine loaded by a whole run; read_access_mismatch
 stays pending with that, and the other 19 seeds read within 4 ns.
+
+## 25. CI time: solver, step and the mode cases
+
+**Where a whole-macro run spends its CPU.** The first 60 ns of the macro
+bench's checkerboard deck at ff_hot (the deck of the whole run of commit
+22fe96d, stop shortened, `rusage all`, `ngspice -b`, 2026-12-25, four and
+then three runs side by side on 8 cores) spend 84 % of their analysis time
+in the matrix load, the evaluation of the 3,761 PSP transistors (2,219 NMOS
+and 1,542 PMOS, 1,536 of them in the array), at about 30 ms an iteration
+and 5.5 iterations a time point. The solver options tried on that deck:
+
+| Options | CPU (s) | Time points | Iterations |
+|---|---|---|---|
+| trapezoidal, steps up to 0.1 ns (as built) | 183.9 | 1,040 | 4,912 |
+| steps up to 0.5 ns | 160.2 | 757 | 4,199 |
+| KLU | 157.8 | 1,040 | 4,911 |
+| KLU, steps up to 0.5 ns | 136.5 | 757 | 4,199 |
+| the same, vntol 1e-4, abstol 1e-10 | 129.0 | 762 | 4,181 |
+| the same, vntol 1e-4, abstol 1e-9 | 126.1 | 753 | 4,098 |
+| the same, vntol 1e-5, abstol 1e-11 | 132.9 | 770 | 4,269 |
+
+On the erase bench's trim deck at tt (checkerboard, code 11, 27 C, 1.08 V,
+gear, 85 ns, same date):
+
+| Options | CPU (s) | Erase time (ns) | RAIL lowest (V) | Well bias (mV) |
+|---|---|---|---|---|
+| as built | 115.6 | 6.237 | -0.4452 | 275.2 |
+| KLU | 102.2 | 6.237 | -0.4452 | 275.2 |
+| KLU, steps up to 0.5 ns | 88.9 | 6.117 | -0.4487 | 268.7 |
+
+**KLU and the longer step, tried in a whole run and taken out.** Commit
+ed17bfa gave every whole-macro run KLU and the macro bench steps of up to
+0.5 ns, and was run as a whole CI (clean clone, 2026-12-25, started 19:11
+UTC, with the tt mode cases beside it). It was ended at about 40 minutes:
+four of the ten macro runs had stopped under trapezoidal integration on a
+too small timestep (ss_cold checkerboard at 111.1 ns and inverse at
+321.3 ns, tt inverse at 281.7 ns, all at xdclk.m; ff_hot inverse at
+346.4 ns at a0), and their gear retries stopped within 12 ns (ss_cold at
+tamper, tt at d0). In the erase bench, six gear runs stopped at the kick
+(tt code 13, checkerboard at 24.83 ns on clk and all zeros at 50.53 ns on
+a0; ss_cold code 15 at 27.24 ns on clk and xdclk.g), and tt's all-zeros
+retry under trapezoidal integration stopped as well. Both changes were
+taken out.
+
+**The stops at the kick, mended.** Without KLU the same erase decks stop at
+the same points under gear (ss_cold checkerboard code 15 at 27.24 ns,
+xdclk.g; tt all zeros code 13 at 50.53 ns, a0), as the erase runs of commit
+016493e stopped at ff_hot and tt (section 24), so the stops are not KLU's.
+The times are the same for the checkerboard and its inverse to five digits,
+so the event is the kick, not a cell, and the nodes named are pins held at
+0 V, where Newton's test asks for 1 uV. With vntol 1e-4 (0.1 mV) both
+decks run through (`ngspice -b` on copies, 2026-12-25):
+
+| Deck, options | Result | Erase time (ns) | RAIL lowest (V) | Well bias (mV) |
+|---|---|---|---|---|
+| ss_cold checkerboard code 15, gear | stops 27.24 ns | | | |
+| the same, vntol 1e-5 | stops 27.24 ns | | | |
+| the same, vntol 1e-4 | 512 at 1, 133 s | 7.302 | -0.5829 | 268.6 |
+| tt all zeros code 13, gear | stops 50.53 ns | | | |
+| the same, vntol 1e-5 | 256 at 1, 136 s | 5.033 | -0.4864 | 296.3 |
+| the same, vntol 1e-4 | 256 at 1, 136 s | 5.043 | -0.4864 | 296.3 |
+| the same, trapezoidal | 256 at 1, 123 s | 5.043 | -0.4837 | 297.6 |
+
+Every whole-macro run (macro, erase and the mode cases) now takes vntol
+1e-4 (benches/macro_pins.py); the other benches keep the default.
+
+**The mode cases leave CI's pytest run.** The ten whole-macro cases of
+tests/test_modes.py took about 60 CPU-minutes of ngspice at tt in the
+whole runs of section 24, and pytest's wall time (39 to 41 minutes) was set
+by the back-to-back case alone. They are now marked `macro` and left out
+of pytest's default run; `make modes` runs them at every corner (`make modes
+CORNERS=tt` at one) as a sweep outside CI, as the crossings are. At tt on
+commit ed17bfa (KLU, before vntol; pytest -m macro with 3 workers beside
+the whole run above, 2026-12-25) nine cases passed and the back-to-back
+case failed as its listed miss, in 46.1 minutes.
+
+**The read bench's failed .op.** read.py now goes to its uic start at once
+when the ordinary run fails (no method swap first), with 4 minutes for the
+first try and 5 for the uic run. `signoff sim -j 3 signoff/gopzero.toml
+read --corner sf_cold --samples 20 --at temp=-40` (the working tree of
+commit ed17bfa, schematic, 2026-12-25): seed 8's .op failed (gmin and
+source stepping) in 76 s and its uic run read in 0.4062 ns; the 20 seeds
+read in 0.3933 to 0.4357 ns (row met at that corner and temperature).
