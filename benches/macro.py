@@ -21,11 +21,11 @@ from meas import crossing  # noqa: E402
 
 ERASE_WAIT = 70e-9
 # Trapezoidal integration: one checkerboard run at tt took 1,227 s of CPU
-# against 1,506 s under gear and read the same bits, and the checkerboard at
-# sf_cold, which stops under gear as the kick comes, runs through. A run that
-# stops is run again under gear (benches/spicerun.py). The erase bench keeps
-# gear: its rail and time figures moved by up to 1.4 mV and 0.09 ns between
-# the two methods at tt (design notes, section 22).
+# against 1,506 s under gear and read the same bits. A run that stops (at the
+# kick, more than half way through) is run again at half the step under the
+# same method, not under gear first (benches/spicerun.py). The erase bench
+# keeps gear: its rail and time figures moved by up to 1.4 mV and 0.09 ns
+# between the two methods at tt (design notes, sections 22 and 25).
 METHOD = "trap"
 VECTORS = ["q{}".format(k) for k in range(8)] + ["busy", "tamper"]
 
@@ -52,7 +52,7 @@ def run(inverse):
     seq = build(inverse)
     name = "macro_inverse" if inverse else "macro_checker"
     time, v = macro_pins.simulate(seq.waves, seq.initial, VECTORS, seq.time + 1e-9, name, minutes=90,
-                                  method=METHOD)
+                                  method=METHOD, other=False)
     return seq, time, v
 
 

@@ -69,10 +69,12 @@ def code_levels(code):
 
 
 def simulate(waves, initial, vectors, stop, name, pattern="zeros", step="0.05n", largest="0.1n",
-             minutes=60, temp=None, vdd=None, ramp=None, method=None):
+             minutes=60, temp=None, vdd=None, ramp=None, method=None, other=True):
     """Runs the macro with its bench and returns (time, {vector: values}).
 
-    method (gear or trap) overrides the header's integration method.
+    method (gear or trap) overrides the header's integration method; other
+    (spicerun.run) says whether a stopped run tries the other method before
+    the half step.
 
     Vectors are node names, or i(source) for a bench source's current. With
     ramp, the run is a power-up from 0 V: no stored cells, no settled kick block.
@@ -106,5 +108,5 @@ def simulate(waves, initial, vectors, stop, name, pattern="zeros", step="0.05n",
         ".endc",
         ".end",
     ])
-    spicerun.run(text, name, minutes=minutes)
+    spicerun.run(text, name, minutes=minutes, other=other)
     return crossing.read_wrdata(os.path.join(spicerun.folder(), name + ".txt"), vectors)

@@ -73,7 +73,7 @@ def macro_includes():
     return "\n".join(lines)
 
 
-def run(deck, name, minutes=20, swap=True):
+def run(deck, name, minutes=20, swap=True, other=True):
     """Runs one deck in the bench's folder; returns ngspice's output.
 
     A transient run that stops on 'timestep too small' is run once more with
@@ -82,15 +82,25 @@ def run(deck, name, minutes=20, swap=True):
     the kick (design notes, sections 3 and 22). Both logs are kept. An .op
     alone is not run again: its transient fallback stopping on a too small
     timestep is not a matter of integration method (a seeded kick block's
-    .op spent 7 minutes each way).
+    .op spent 7 minutes each way). Where both methods stop, the deck runs a
+    third time with its first method and half its largest step: erase decks
+    at tt and ss_cold, 1.32 V stopped at the kick under both methods at 0.1 ns
+    and ran through at 0.05 ns (design notes, section 25). With other=False
+    the half step comes second, without the other method: the whole-macro
+    bench's runs stop at the kick more than half way through. With
+    swap=False a stopped run raises at once, for a caller with a fallback of
+    its own.
     """
     output = _run_once(deck, name, minutes)
     transient = re.search(r"(?im)^\s*\.?tran\s", deck)
     if output is None and transient and swap:
-        other = other_method(deck)
-        if other is not None:
-            method, text = other
+        swapped = other_method(deck) if other else None
+        if swapped is not None:
+            method, text = swapped
             output = _run_once(text, "{}_{}".format(name, method), minutes)
+        finer = finer_step(deck)
+        if output is None and finer is not None:
+            output = _run_once(finer, "{}_fine".format(name), minutes)
     if output is None:
         raise SimulationError("{}: ngspice failed, see {}.log".format(name, name))
     return output
@@ -109,6 +119,16 @@ def other_method(deck):
     method = "trap" if last.group(1).lower() == "gear" else "gear"
     start, end = last.span(1)
     return method, deck[:start] + method + deck[end:]
+
+
+def finer_step(deck):
+    """The deck with its tran line's largest step (fourth value) halved, or None."""
+    found = re.search(r"(?im)^(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)([0-9.]+)([a-z]*)", deck)
+    if not found:
+        return None
+    value = float(found.group(2)) / 2
+    start, end = found.span(2)
+    return deck[:start] + "{:g}".format(value) + deck[end:]
 
 
 def _run_once(deck, name, minutes):

@@ -1,5 +1,5 @@
 # ==============================================================================
-# tests/test_spicerun.py  integration-method swap of a stopped transient run
+# tests/test_spicerun.py  retries of a stopped transient run
 # ==============================================================================
 import os
 import sys
@@ -33,3 +33,65 @@ def test_own_gear_line_after_trap_header():
 def test_no_method_gives_none():
     assert spicerun.other_method(".option reltol=1e-3\ntran 1n 10n\n") is None
     assert spicerun.other_method("") is None
+
+
+def test_finer_step_halves_the_largest_step():
+    deck = spicerun.finer_step("* deck\ntran 0.05n 8.5e-08 0 0.1n uic\nwrdata x.txt v(a)\n")
+    assert "tran 0.05n 8.5e-08 0 0.05n uic\n" in deck
+
+
+def test_finer_step_keeps_the_print_step_and_stop():
+    assert spicerun.finer_step("tran 0.02n 6e-08 0 0.2n\n") == "tran 0.02n 6e-08 0 0.1n\n"
+
+
+def test_finer_step_without_a_largest_step_gives_none():
+    assert spicerun.finer_step("tran 0.05n 8.5e-08\n") is None
+    assert spicerun.finer_step(".op\n") is None
+
+
+def test_a_run_stopped_twice_runs_with_half_the_step(monkeypatch):
+    tries = []
+
+    def once(deck, name, minutes):
+        tries.append((name, deck))
+        return "done" if len(tries) == 3 else None
+
+    monkeypatch.setattr(spicerun, "_run_once", once)
+    assert spicerun.run(HEADER + "tran 0.05n 85n 0 0.1n uic\n", "erase") == "done"
+    assert [name for name, _ in tries] == ["erase", "erase_trap", "erase_fine"]
+    assert "method=trap" in tries[1][1] and "0 0.1n uic" in tries[1][1]
+    assert "method=gear" in tries[2][1] and "0 0.05n uic" in tries[2][1]
+
+
+def test_a_run_stopped_three_times_fails(monkeypatch):
+    monkeypatch.setattr(spicerun, "_run_once", lambda deck, name, minutes: None)
+    try:
+        spicerun.run(HEADER + "tran 0.05n 85n 0 0.1n uic\n", "erase")
+    except spicerun.SimulationError:
+        return
+    raise AssertionError("a run stopped three times did not fail")
+
+
+def test_swap_off_raises_at_the_first_stop(monkeypatch):
+    tries = []
+    monkeypatch.setattr(spicerun, "_run_once", lambda deck, name, minutes: tries.append(name))
+    try:
+        spicerun.run(HEADER + "tran 0.01n 13n 0 0.1n\n", "read", swap=False)
+    except spicerun.SimulationError:
+        assert tries == ["read"]
+        return
+    raise AssertionError("a stopped run with swap off did not fail")
+
+
+def test_without_the_other_method_the_half_step_comes_second(monkeypatch):
+    tries = []
+
+    def once(deck, name, minutes):
+        tries.append((name, deck))
+        return "done" if len(tries) == 2 else None
+
+    monkeypatch.setattr(spicerun, "_run_once", once)
+    deck = HEADER + ".option method=trap\ntran 0.05n 586n 0 0.1n uic\n"
+    assert spicerun.run(deck, "macro", other=False) == "done"
+    assert [name for name, _ in tries] == ["macro", "macro_fine"]
+    assert ".option method=trap\ntran 0.05n 586n 0 0.05n uic" in tries[1][1]

@@ -1788,7 +1788,7 @@ decks run through (`ngspice -b` on copies, 2026-12-25):
 |---|---|---|---|---|
 | ss_cold checkerboard code 15, gear | stops 27.24 ns | | | |
 | the same, vntol 1e-5 | stops 27.24 ns | | | |
-| the same, vntol 1e-4 | 512 at 1, 133 s | 7.302 | -0.5829 | 268.6 |
+| the same, vntol 1e-4 | 256 at 1, 133 s | 7.302 | -0.5829 | 268.6 |
 | tt all zeros code 13, gear | stops 50.53 ns | | | |
 | the same, vntol 1e-5 | 256 at 1, 136 s | 5.033 | -0.4864 | 296.3 |
 | the same, vntol 1e-4 | 256 at 1, 136 s | 5.043 | -0.4864 | 296.3 |
@@ -1796,6 +1796,40 @@ decks run through (`ngspice -b` on copies, 2026-12-25):
 
 Every whole-macro run (macro, erase and the mode cases) now takes vntol
 1e-4 (benches/macro_pins.py); the other benches keep the default.
+
+**Stops at the kick that vntol leaves.** The whole CI of commit 7739621
+(clean clone, 2026-12-25, started 20:05 UTC) was ended at 72 minutes,
+because its erase bench had failed at ss_cold: the checkerboard at code 15,
+1.32 V stopped at 25.10 ns under gear (xdclk.g) and at 25.16 ns under
+trapezoidal integration (clk). In the same run tt's code-13 checkerboard and
+inverse and ff_hot's code-7 trim run stopped under gear and ran through
+under trapezoidal integration, and two macro runs stopped under
+trapezoidal integration (ss_cold inverse at 352.2 ns, the kick, on clk;
+sf_cold inverse at 307.3 ns on xtop.xctrl.en) after about 20 CPU-minutes
+each and began again under gear; the ten macro runs had each passed 28
+CPU-minutes when the run was ended. A deck of that run to 24.84 ns with
+every node saved shows the holder's delayed-kick nodes KD and KDB moving
+0.37 and 0.64 V in one 0.1 ns step at the point where the full run stops.
+Options tried on the two decks that stopped (`ngspice -b` on copies,
+2026-12-25, up to ten side by side):
+
+| Option added | ss_cold checkerboard code 15, 1.32 V | tt checkerboard code 13 |
+|---|---|---|
+| none (gear, 0.1 ns) | stops 25.10 ns | stops 24.83 ns |
+| itl4=40 | stops 25.10 ns | stops 24.83 ns |
+| gmin=1e-11 | stops 25.10 ns | stops 24.83 ns |
+| maxord=1 | stops 25.12 ns | stops 24.76 ns |
+| chgtol=1e-16 | not ended | runs through, 264 s |
+| trtol=1 | runs through, 216 s, 512 of 512 | runs through, 200 s |
+| steps up to 0.05 ns, gear | runs through, 234 s, 5.176 ns, -0.5845 V | runs through, 223 s, 4.990 ns, -0.4905 V |
+| steps up to 0.05 ns, trapezoidal | runs through, 222 s, 5.211 ns, -0.5839 V | runs through, 224 s, 4.999 ns, -0.4902 V |
+
+The cause in the holder was not found. Both working options cost about 1.7
+times a run, so they are kept for runs that stop: spicerun.run now runs a
+deck that stopped under both methods a third time with its first method
+and half its largest step, and the macro bench's runs, which stop at the
+kick more than half way through, go from trapezoidal integration at 0.1 ns
+straight to 0.05 ns (pytest cases with a stand-in for ngspice).
 
 **The mode cases leave CI's pytest run.** The ten whole-macro cases of
 tests/test_modes.py took about 60 CPU-minutes of ngspice at tt in the
