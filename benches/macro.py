@@ -22,8 +22,9 @@ from meas import crossing  # noqa: E402
 ERASE_WAIT = 70e-9
 # Trapezoidal integration: one checkerboard run at tt took 1,227 s of CPU
 # against 1,506 s under gear and read the same bits. A run that stops (at the
-# kick, more than half way through) is run again at half the step under the
-# same method, not under gear first (benches/spicerun.py). The erase bench
+# kick, more than half way through) is run again under the same method with
+# its time points moved, then at half the step, not under gear first
+# (benches/spicerun.py). The erase bench
 # keeps gear: its rail and time figures moved by up to 1.4 mV and 0.09 ns
 # between the two methods at tt (design notes, sections 22 and 25).
 METHOD = "trap"

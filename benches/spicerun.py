@@ -82,14 +82,14 @@ def run(deck, name, minutes=20, swap=True, other=True):
     the kick (design notes, sections 3 and 22). Both logs are kept. An .op
     alone is not run again: its transient fallback stopping on a too small
     timestep is not a matter of integration method (a seeded kick block's
-    .op spent 7 minutes each way). Where both methods stop, the deck runs a
-    third time with its first method and half its largest step: erase decks
-    at tt and ss_cold, 1.32 V stopped at the kick under both methods at 0.1 ns
-    and ran through at 0.05 ns (design notes, section 25). With other=False
-    the half step comes second, without the other method: the whole-macro
-    bench's runs stop at the kick more than half way through. With
-    swap=False a stopped run raises at once, for a caller with a fallback of
-    its own.
+    .op spent 7 minutes each way). Where both methods stop, the deck runs
+    again with its first method and a print step of 0.8 times its own, which
+    moves the time points, and last with half its largest step: erase decks
+    at tt and ss_cold, 1.32 V stopped at the kick under both methods and ran
+    through either way (design notes, section 25). With other=False the
+    other method is left out: the whole-macro bench's runs stop at the kick
+    more than half way through. With swap=False a stopped run raises at
+    once, for a caller with a fallback of its own.
     """
     output = _run_once(deck, name, minutes)
     transient = re.search(r"(?im)^\s*\.?tran\s", deck)
@@ -98,6 +98,9 @@ def run(deck, name, minutes=20, swap=True, other=True):
         if swapped is not None:
             method, text = swapped
             output = _run_once(text, "{}_{}".format(name, method), minutes)
+        shifted = shifted_step(deck)
+        if output is None and shifted is not None:
+            output = _run_once(shifted, "{}_shift".format(name), minutes)
         finer = finer_step(deck)
         if output is None and finer is not None:
             output = _run_once(finer, "{}_fine".format(name), minutes)
@@ -119,6 +122,15 @@ def other_method(deck):
     method = "trap" if last.group(1).lower() == "gear" else "gear"
     start, end = last.span(1)
     return method, deck[:start] + method + deck[end:]
+
+
+def shifted_step(deck):
+    """The deck with its tran line's print step (first value) times 0.8, or None."""
+    found = re.search(r"(?im)^(\s*\.?tran\s+)([0-9.]+)([a-z]*)\s", deck)
+    if not found:
+        return None
+    start, end = found.span(2)
+    return deck[:start] + "{:g}".format(float(found.group(2)) * 0.8) + deck[end:]
 
 
 def finer_step(deck):

@@ -49,18 +49,19 @@ def test_finer_step_without_a_largest_step_gives_none():
     assert spicerun.finer_step(".op\n") is None
 
 
-def test_a_run_stopped_twice_runs_with_half_the_step(monkeypatch):
+def test_a_run_stopped_twice_moves_its_time_points_then_halves_the_step(monkeypatch):
     tries = []
 
     def once(deck, name, minutes):
         tries.append((name, deck))
-        return "done" if len(tries) == 3 else None
+        return "done" if len(tries) == 4 else None
 
     monkeypatch.setattr(spicerun, "_run_once", once)
     assert spicerun.run(HEADER + "tran 0.05n 85n 0 0.1n uic\n", "erase") == "done"
-    assert [name for name, _ in tries] == ["erase", "erase_trap", "erase_fine"]
-    assert "method=trap" in tries[1][1] and "0 0.1n uic" in tries[1][1]
-    assert "method=gear" in tries[2][1] and "0 0.05n uic" in tries[2][1]
+    assert [name for name, _ in tries] == ["erase", "erase_trap", "erase_shift", "erase_fine"]
+    assert "method=trap" in tries[1][1] and "tran 0.05n 85n 0 0.1n uic" in tries[1][1]
+    assert "method=gear" in tries[2][1] and "tran 0.04n 85n 0 0.1n uic" in tries[2][1]
+    assert "method=gear" in tries[3][1] and "tran 0.05n 85n 0 0.05n uic" in tries[3][1]
 
 
 def test_a_run_stopped_three_times_fails(monkeypatch):
@@ -83,15 +84,21 @@ def test_swap_off_raises_at_the_first_stop(monkeypatch):
     raise AssertionError("a stopped run with swap off did not fail")
 
 
-def test_without_the_other_method_the_half_step_comes_second(monkeypatch):
+def test_without_the_other_method_the_moved_time_points_come_second(monkeypatch):
     tries = []
 
     def once(deck, name, minutes):
         tries.append((name, deck))
-        return "done" if len(tries) == 2 else None
+        return "done" if len(tries) == 3 else None
 
     monkeypatch.setattr(spicerun, "_run_once", once)
     deck = HEADER + ".option method=trap\ntran 0.05n 586n 0 0.1n uic\n"
     assert spicerun.run(deck, "macro", other=False) == "done"
-    assert [name for name, _ in tries] == ["macro", "macro_fine"]
-    assert ".option method=trap\ntran 0.05n 586n 0 0.05n uic" in tries[1][1]
+    assert [name for name, _ in tries] == ["macro", "macro_shift", "macro_fine"]
+    assert ".option method=trap\ntran 0.04n 586n 0 0.1n uic" in tries[1][1]
+    assert ".option method=trap\ntran 0.05n 586n 0 0.05n uic" in tries[2][1]
+
+
+def test_shifted_step_scales_the_print_step_only():
+    assert spicerun.shifted_step("tran 0.02n 6e-08 0 0.2n\n") == "tran 0.016n 6e-08 0 0.2n\n"
+    assert spicerun.shifted_step(".op\n") is None

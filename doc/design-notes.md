@@ -1798,7 +1798,7 @@ Every whole-macro run (macro, erase and the mode cases) now takes vntol
 1e-4 (benches/macro_pins.py); the other benches keep the default.
 
 **Stops at the kick that vntol leaves.** The whole CI of commit 7739621
-(clean clone, 2026-12-25, started 20:05 UTC) was ended at 72 minutes,
+(clean clone, 2026-12-25, started 20:05 UTC) was ended at about 68 minutes,
 because its erase bench had failed at ss_cold: the checkerboard at code 15,
 1.32 V stopped at 25.10 ns under gear (xdclk.g) and at 25.16 ns under
 trapezoidal integration (clk). In the same run tt's code-13 checkerboard and
@@ -1813,23 +1813,36 @@ every node saved shows the holder's delayed-kick nodes KD and KDB moving
 Options tried on the two decks that stopped (`ngspice -b` on copies,
 2026-12-25, up to ten side by side):
 
-| Option added | ss_cold checkerboard code 15, 1.32 V | tt checkerboard code 13 |
+| Option added | ss_cold checkerboard code 15, 1.32 V (CPU, erase time, RAIL) | tt checkerboard code 13 |
 |---|---|---|
-| none (gear, 0.1 ns) | stops 25.10 ns | stops 24.83 ns |
+| none (gear, 0.1 ns, vntol 1e-4 as the run) | stops 25.10 ns | stops 24.83 ns |
 | itl4=40 | stops 25.10 ns | stops 24.83 ns |
 | gmin=1e-11 | stops 25.10 ns | stops 24.83 ns |
 | maxord=1 | stops 25.12 ns | stops 24.76 ns |
-| chgtol=1e-16 | not ended | runs through, 264 s |
-| trtol=1 | runs through, 216 s, 512 of 512 | runs through, 200 s |
+| chgtol=1e-16 | runs through, 286 s, 5.199 ns, -0.5844 V | runs through, 264 s, 4.982 ns, -0.4904 V |
+| trtol=1 | runs through, 216 s, 5.194 ns, -0.5856 V | runs through, 200 s, 4.975 ns, -0.4911 V |
 | steps up to 0.05 ns, gear | runs through, 234 s, 5.176 ns, -0.5845 V | runs through, 223 s, 4.990 ns, -0.4905 V |
 | steps up to 0.05 ns, trapezoidal | runs through, 222 s, 5.211 ns, -0.5839 V | runs through, 224 s, 4.999 ns, -0.4902 V |
 
-The cause in the holder was not found. Both working options cost about 1.7
-times a run, so they are kept for runs that stop: spicerun.run now runs a
-deck that stopped under both methods a third time with its first method
-and half its largest step, and the macro bench's runs, which stop at the
-kick more than half way through, go from trapezoidal integration at 0.1 ns
-straight to 0.05 ns (pytest cases with a stand-in for ngspice).
+The cause in the holder was not found. Every option that runs through
+costs 1.5 to 2.2 times a run of about 130 s (every cell erased in each,
+erase time and RAIL within 0.04 ns and 2 mV of one another), so only the
+half step is kept, for runs that stop, behind a cheaper try. The whole CI
+of commit 8907611 (clean clone, started 21:17 UTC), which ran a deck that
+stopped under both methods a third time at half its largest step, showed
+the macro runs' cost of that: its sf_cold and ss_cold inverse runs stopped
+again under trapezoidal integration about 37 minutes in, and their runs at
+0.05 ns from 0 ns could not end within the bench's 90 minutes on the loaded
+machine, so that run was ended at about 48 minutes. The stops depend on
+the sequence of time points: with the print step at 0.04 ns in place of
+0.05 ns (the first step and the breakpoint steps move) the stopped decks
+run through at the cost of an ordinary run (`ngspice -b` on copies,
+2026-12-25): ss_cold code 15, 1.32 V in 154 s under gear and 139 s under
+trapezoidal integration, tt code 13 in 147 s under gear, three runs side by
+side with the whole run. spicerun.run now runs a deck that stopped under
+both methods again with its first method and 0.8 times its print step,
+and last at half its largest step; the macro bench's runs leave out the
+other method (pytest cases with a stand-in for ngspice).
 
 **The mode cases leave CI's pytest run.** The ten whole-macro cases of
 tests/test_modes.py took about 60 CPU-minutes of ngspice at tt in the
