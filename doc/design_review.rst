@@ -106,9 +106,10 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
        bisection; macro runs under trapezoidal integration.
      - design notes, sections 15, 22 and 23
      - 58.3 minutes and 460.8 CPU-minutes in the last whole run that
-       finished; the whole run of commit 016493e passed 75 minutes, with two
-       macro runs stopped under trapezoidal integration and begun again
-       under gear (signoff/pending, ci.time; design notes, section 24)
+       finished (commit 3f38e9b); the mode cases left CI for make modes and
+       stopped whole-macro runs retry with moved time points, but the macro
+       and erase benches alone take over 400 CPU-minutes, and CI stays near
+       600 (signoff/pending, ci.time; design notes, sections 24 and 25)
    * - DR-L1
      - Plates rising fast through the holder lift RAIL at release.
      - lesser

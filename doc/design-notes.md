@@ -1832,8 +1832,10 @@ of commit 8907611 (clean clone, started 21:17 UTC), which ran a deck that
 stopped under both methods a third time at half its largest step, showed
 the macro runs' cost of that: its sf_cold and ss_cold inverse runs stopped
 again under trapezoidal integration about 37 minutes in, and their runs at
-0.05 ns from 0 ns could not end within the bench's 90 minutes on the loaded
-machine, so that run was ended at about 48 minutes. The stops depend on
+0.05 ns began again from 0 ns. At about 1.7 times an ordinary run's 28
+CPU-minutes, with each run getting about 0.6 of a core, they were not
+expected to end within the bench's 90 minutes, and that run was ended at
+about 48 minutes without a verdict. The stops depend on
 the sequence of time points: with the print step at 0.04 ns in place of
 0.05 ns (the first step and the breakpoint steps move) the stopped decks
 run through at the cost of an ordinary run (`ngspice -b` on copies,
@@ -1861,3 +1863,29 @@ read --corner sf_cold --samples 20 --at temp=-40` (the working tree of
 commit ed17bfa, schematic, 2026-12-25): seed 8's .op failed (gmin and
 source stepping) in 76 s and its uic run read in 0.4062 ns; the 20 seeds
 read in 0.3933 to 0.4357 ns (row met at that corner and temperature).
+
+**The whole CI of commit f9c8ab1.** A clean clone (`HOME=$(mktemp -d)
+CI=true bash .ci/run`, 2026-12-25, 8 cores, started 22:04 UTC) had not
+finished when these notes were written (23:10 UTC, 66 minutes in). pytest
+passed in seconds (101 cases; the mode cases are left to make modes). What
+the run showed by then (schematic):
+
+| Bench | Seen |
+|---|---|
+| erase, tt | trim code 13, 512 cells, 5.043 ns, RAIL -0.5520 V at code 15, well 313.2 mV, 19.03 pJ; three gear runs stopped at the kick and ran through under trapezoidal integration |
+| erase, ss_cold | trim code 15, 512 cells at 1.08 V and at 1.32 V, 7.422 ns, RAIL -0.5892 V, well 300.4 mV; the 1.32 V checkerboard stopped under both methods and ran through with the print step moved |
+| erase, ff_hot | trim code 11, 512 cells, 4.005 ns, RAIL -0.4508 V, well 322.5 mV, RAIL +73.1 mV after release |
+| erase, sf_cold | trim code 14, 512 cells at both supplies, 5.881 ns, RAIL -0.5876 V, well 266.8 mV |
+| erase, fs_cold | trim code 12, not ended |
+| macro, tt | 1024 bits |
+| macro, other corners | not ended; the sf_cold and ss_cold inverse runs stopped under trapezoidal integration about 38 minutes in (as in the runs of commits 7739621 and 8907611) and began again with the print step moved |
+| margin | 36 of 200 folders begun |
+
+The ten macro runs had each passed 27 CPU-minutes and the erase bench 137
+CPU-minutes at 54 minutes (sampled from /proc as in section 24), so the
+macro and erase benches alone come to well over 400 CPU-minutes, and CI
+stays near 600 CPU-minutes with a wall time past 90 minutes on 8 cores,
+against the 240 CPU-minutes aimed at and the 120 minutes CI allows
+(signoff/pending, ci.time). A whole-macro run costs about 20 CPU-minutes alone
+(commit 3f38e9b) and about 30 under a whole run's load; fewer or cheaper whole-macro runs
+are the open step.
