@@ -4,6 +4,8 @@
 import os
 import sys
 
+import pytest
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import spicerun  # noqa: E402
 
@@ -49,14 +51,20 @@ def test_finer_step_without_a_largest_step_gives_none():
     assert spicerun.finer_step(".op\n") is None
 
 
-def test_a_run_stopped_twice_moves_its_time_points_then_halves_the_step(monkeypatch):
+def stopping_runs(monkeypatch, passes_at):
+    """A stand-in for ngspice whose runs stop until try passes_at; returns the tries."""
     tries = []
 
     def once(deck, name, minutes):
         tries.append((name, deck))
-        return "done" if len(tries) == 4 else None
+        return "done" if len(tries) == passes_at else None
 
     monkeypatch.setattr(spicerun, "_run_once", once)
+    return tries
+
+
+def test_a_run_stopped_twice_moves_its_time_points_then_halves_the_step(monkeypatch):
+    tries = stopping_runs(monkeypatch, 4)
     assert spicerun.run(HEADER + "tran 0.05n 85n 0 0.1n uic\n", "erase") == "done"
     assert [name for name, _ in tries] == ["erase", "erase_trap", "erase_shift", "erase_fine"]
     assert "method=trap" in tries[1][1] and "tran 0.05n 85n 0 0.1n uic" in tries[1][1]
@@ -64,34 +72,22 @@ def test_a_run_stopped_twice_moves_its_time_points_then_halves_the_step(monkeypa
     assert "method=gear" in tries[3][1] and "tran 0.05n 85n 0 0.05n uic" in tries[3][1]
 
 
-def test_a_run_stopped_three_times_fails(monkeypatch):
+def test_a_run_stopped_every_time_fails(monkeypatch):
     monkeypatch.setattr(spicerun, "_run_once", lambda deck, name, minutes: None)
-    try:
+    with pytest.raises(spicerun.SimulationError):
         spicerun.run(HEADER + "tran 0.05n 85n 0 0.1n uic\n", "erase")
-    except spicerun.SimulationError:
-        return
-    raise AssertionError("a run stopped three times did not fail")
 
 
 def test_swap_off_raises_at_the_first_stop(monkeypatch):
     tries = []
     monkeypatch.setattr(spicerun, "_run_once", lambda deck, name, minutes: tries.append(name))
-    try:
+    with pytest.raises(spicerun.SimulationError):
         spicerun.run(HEADER + "tran 0.01n 13n 0 0.1n\n", "read", swap=False)
-    except spicerun.SimulationError:
-        assert tries == ["read"]
-        return
-    raise AssertionError("a stopped run with swap off did not fail")
+    assert tries == ["read"]
 
 
 def test_without_the_other_method_the_moved_time_points_come_second(monkeypatch):
-    tries = []
-
-    def once(deck, name, minutes):
-        tries.append((name, deck))
-        return "done" if len(tries) == 3 else None
-
-    monkeypatch.setattr(spicerun, "_run_once", once)
+    tries = stopping_runs(monkeypatch, 3)
     deck = HEADER + ".option method=trap\ntran 0.05n 586n 0 0.1n uic\n"
     assert spicerun.run(deck, "macro", other=False) == "done"
     assert [name for name, _ in tries] == ["macro", "macro_shift", "macro_fine"]
