@@ -54,18 +54,18 @@ otherwise; the design notes, section 22, give the run and its costs. The
 reference and regulator changed after it (section 23). The whole CI of
 commit f9c8ab1 (same command, started 22:04 UTC on 2026-12-25) had not
 finished when this was written; the erase rows give its erase bench's
-figures at the corners that had ended, and its macro bench had read 1024
-bits at tt (design notes, section 25). signoff/pending lists every row not
+figures, and its macro bench had read 1024 bits at tt, ff_hot and fs_cold
+(design notes, section 25). signoff/pending lists every row not
 met, with its figure.
 
 | Row (the specification's limit) | Figure | Bench | Met |
 |---|---|---|---|
 | function_typical (1024 bits, tt) | 1024 | macro | yes |
 | function_corners (1024 bits) | 1024 at all five corners | macro | yes |
-| erase_time (20 ns) | 7.42 ns at ss_cold, 5.88 ns at sf_cold, 5.04 ns at tt, 4.01 ns at ff_hot (commit f9c8ab1); 4.32 ns at fs_cold (commit 3f38e9b) | erase | yes |
+| erase_time (20 ns) | 7.42 ns at ss_cold, 5.88 ns at sf_cold, 5.04 ns at tt, 4.29 ns at fs_cold, 4.01 ns at ff_hot (commit f9c8ab1) | erase | yes |
 | erase_holds_one (512) | 512 at every corner | erase | yes |
-| well_fbb (400 mV) | 322.5 mV at ff_hot, 313.2 mV at tt, 300.4 mV at ss_cold, 266.8 mV at sf_cold (commit f9c8ab1); 367.5 mV at fs_cold (commit 3f38e9b) | erase | yes |
-| rail_limit (-0.6 V) | -0.5892 V at ss_cold, -0.5876 V at sf_cold, -0.5520 V at tt, -0.4508 V at ff_hot (commit f9c8ab1); -0.5997 V at fs_cold (0.3 mV inside, commit 3f38e9b) | erase | yes |
+| well_fbb (400 mV) | 367.4 mV at fs_cold, 322.5 mV at ff_hot, 313.2 mV at tt, 300.4 mV at ss_cold, 266.8 mV at sf_cold (commit f9c8ab1) | erase | yes |
+| rail_limit (-0.6 V) | -0.5973 V at fs_cold (2.7 mV inside), -0.5892 V at ss_cold, -0.5876 V at sf_cold, -0.5520 V at tt, -0.4508 V at ff_hot (commit f9c8ab1) | erase | yes |
 | erase_energy (25 pJ, tt) | 19.03 pJ (commit f9c8ab1) | erase | yes |
 | erase_margin (30 mV, 40 seeds) | lowest 41.8 mV at ff_hot, 43.0 at fs_cold, 59.5 at sf_cold, 62.9 at ss_cold, 65.7 at tt; no value for ss_cold seed 16 (rejected by the trim); ff_hot seeds 14 and 40 and sf_cold seed 40, without a value in that run, give 87.7, 99.0 and 117.9 mV alone with the mended reference core (design notes, section 23) | margin | no |
 | read_access (4 ns) | 0.51 ns at ss_cold, -40 C | read | yes |

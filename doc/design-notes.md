@@ -1876,10 +1876,10 @@ the run showed by then (schematic):
 | erase, ss_cold | trim code 15, 512 cells at 1.08 V and at 1.32 V, 7.422 ns, RAIL -0.5892 V, well 300.4 mV; the 1.32 V checkerboard stopped under both methods and ran through with the print step moved |
 | erase, ff_hot | trim code 11, 512 cells, 4.005 ns, RAIL -0.4508 V, well 322.5 mV, RAIL +73.1 mV after release |
 | erase, sf_cold | trim code 14, 512 cells at both supplies, 5.881 ns, RAIL -0.5876 V, well 266.8 mV |
-| erase, fs_cold | trim code 12, not ended |
-| macro, tt | 1024 bits |
-| macro, other corners | not ended; the sf_cold and ss_cold inverse runs stopped under trapezoidal integration about 38 minutes in (as in the runs of commits 7739621 and 8907611) and began again with the print step moved |
-| margin | 36 of 200 folders begun |
+| erase, fs_cold | trim code 12, 512 cells, 4.291 ns, RAIL -0.5973 V, well 367.4 mV |
+| macro, tt, ff_hot, fs_cold | 1024 bits each |
+| macro, sf_cold and ss_cold | not ended; their inverse runs stopped under trapezoidal integration about 38 minutes in (as in the runs of commits 7739621 and 8907611) and began again with the print step moved |
+| margin | 49 of 200 folders begun |
 
 The ten macro runs had each passed 27 CPU-minutes and the erase bench 137
 CPU-minutes at 54 minutes (sampled from /proc as in section 24), so the
