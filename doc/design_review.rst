@@ -108,8 +108,8 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
      - 58.3 minutes and 460.8 CPU-minutes in the last whole run that
        finished (commit 3f38e9b); the mode cases left CI for make modes and
        stopped whole-macro runs retry with moved time points, but the macro
-       and erase benches alone take over 400 CPU-minutes, and CI stays near
-       600 (signoff/pending, ci.time; design notes, sections 24 and 25)
+       and erase benches alone took 509 CPU-minutes in the run of commit
+       f9c8ab1, and CI stays above 650 (signoff/pending, ci.time; design notes, sections 24 and 25)
    * - DR-L1
      - Plates rising fast through the holder lift RAIL at release.
      - lesser

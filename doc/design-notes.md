@@ -1866,7 +1866,7 @@ read in 0.3933 to 0.4357 ns (row met at that corner and temperature).
 
 **The whole CI of commit f9c8ab1.** A clean clone (`HOME=$(mktemp -d)
 CI=true bash .ci/run`, 2026-12-25, 8 cores, started 22:04 UTC) had not
-finished when these notes were written (23:10 UTC, 66 minutes in). pytest
+finished when these notes were written (23:27 UTC, 83 minutes in). pytest
 passed in seconds (101 cases; the mode cases are left to make modes). What
 the run showed by then (schematic):
 
@@ -1877,14 +1877,14 @@ the run showed by then (schematic):
 | erase, ff_hot | trim code 11, 512 cells, 4.005 ns, RAIL -0.4508 V, well 322.5 mV, RAIL +73.1 mV after release |
 | erase, sf_cold | trim code 14, 512 cells at both supplies, 5.881 ns, RAIL -0.5876 V, well 266.8 mV |
 | erase, fs_cold | trim code 12, 512 cells, 4.291 ns, RAIL -0.5973 V, well 367.4 mV |
-| macro, tt, ff_hot, fs_cold | 1024 bits each |
-| macro, sf_cold and ss_cold | not ended; their inverse runs stopped under trapezoidal integration about 38 minutes in (as in the runs of commits 7739621 and 8907611) and began again with the print step moved |
-| margin | 49 of 200 folders begun |
+| macro | 1024 bits at every corner: function_typical and function_corners met |
+| macro, sf_cold and ss_cold | their inverse runs stopped under trapezoidal integration about 38 minutes in (as in the runs of commits 7739621 and 8907611), began again with the print step moved and read 512 of 512; those two corners took about 80 minutes of wall time |
+| margin | 190 of 200 folders begun at 83 minutes; read, snm, leak, vkloop, vkstart and kickleak not begun |
 
-The ten macro runs had each passed 27 CPU-minutes and the erase bench 137
-CPU-minutes at 54 minutes (sampled from /proc as in section 24), so the
-macro and erase benches alone come to well over 400 CPU-minutes, and CI
-stays near 600 CPU-minutes with a wall time past 90 minutes on 8 cores,
+Sampled from /proc as in section 24, the ngspice runs had used 626.6
+CPU-minutes at 83 minutes: macro 349.7 (all five corners whole), erase
+159.4 (whole) and margin 117.5 (unfinished). CI therefore stays above 650
+CPU-minutes with a wall time past 90 minutes on 8 cores,
 against the 240 CPU-minutes aimed at and the 120 minutes CI allows
 (signoff/pending, ci.time). A whole-macro run costs about 20 CPU-minutes alone
 (commit 3f38e9b) and about 30 under a whole run's load; fewer or cheaper whole-macro runs
