@@ -74,7 +74,7 @@ def simulate(waves, initial, vectors, stop, name, pattern="zeros", step="0.05n",
 
     method (gear or trap) overrides the header's integration method; other
     (spicerun.run) says whether a stopped run tries the other method before
-    the half step.
+    its moved time points and the half step.
 
     Vectors are node names, or i(source) for a bench source's current. With
     ramp, the run is a power-up from 0 V: no stored cells, no settled kick block.
