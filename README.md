@@ -77,10 +77,10 @@ met, with its figure.
 
 The project adds rows of its own: kick_rail_leak (the column periphery's
 current into the kicked rail, 5.14 nA at ff_hot against 400 nA),
-read_access_mismatch (79 of 80 seeded runs within 4 ns in that run; sf_cold,
--40 C, seed 20 gave no value; since the read bench starts a run whose .op
-fails from the stored states, the 20 seeds of sf_cold, -40 C read in 0.393
-to 0.436 ns, design notes sections 23 and 25), read_rail_bounce (8.85 mV), and the erase and
+read_access_mismatch (all 80 seeded runs within 4 ns in the whole run of
+commit f9c8ab1, the worst 0.551 ns; sf_cold, -40 C, seed 8 through the read
+bench's start from the stored states, design notes section 25),
+read_rail_bounce (8.87 mV in that run), and the erase and
 margin rows at 1.32 V, -40 C on slow-n parts (512 cells; lowest margin
 45.9 mV at ss_cold and 48.1 mV at sf_cold, ss_cold seed 16 rejected by the
 trim and sf_cold seed 40 without a settled state).

@@ -1866,7 +1866,7 @@ read in 0.3933 to 0.4357 ns (row met at that corner and temperature).
 
 **The whole CI of commit f9c8ab1.** A clean clone (`HOME=$(mktemp -d)
 CI=true bash .ci/run`, 2026-12-25, 8 cores, started 22:04 UTC) had not
-finished when these notes were written (23:27 UTC, 83 minutes in). pytest
+finished when these notes were written (23:37 UTC, 93 minutes in; snm, leak, vkloop, vkstart and kickleak were running). pytest
 passed in seconds (101 cases; the mode cases are left to make modes). What
 the run showed by then (schematic):
 
@@ -1879,7 +1879,8 @@ the run showed by then (schematic):
 | erase, fs_cold | trim code 12, 512 cells, 4.291 ns, RAIL -0.5973 V, well 367.4 mV |
 | macro | 1024 bits at every corner: function_typical and function_corners met |
 | macro, sf_cold and ss_cold | their inverse runs stopped under trapezoidal integration about 38 minutes in (as in the runs of commits 7739621 and 8907611), began again with the print step moved and read 512 of 512; those two corners took about 80 minutes of wall time |
-| margin | 190 of 200 folders begun at 83 minutes; read, snm, leak, vkloop, vkstart and kickleak not begun |
+| margin | 190 of 200 folders begun at 83 minutes |
+| read | all 91 runs (80 seeded) gave an access time by 92 minutes, the worst 0.551 ns; sf_cold, -40 C, seed 8 through the uic start; rail bounce 8.87 mV at ff_hot, 1.32 V |
 
 Sampled from /proc as in section 24, the ngspice runs had used 626.6
 CPU-minutes at 83 minutes: macro 349.7 (all five corners whole), erase
