@@ -33,9 +33,9 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
        plate reference (design notes, section 18).
      - erase bench (rail_min_v, trim_code); margin bench at -40 C, 1.08 and
        1.32 V; rows rail_limit, erase_margin, erase_margin_high_supply
-     - rail_limit met at every corner (fs_cold 0.3 mV inside). The erase
-       margin misses at ss_cold only, where one seed's drivers need a code
-       past 11 (signoff/pending)
+     - rail_limit met at every corner (fs_cold 2.7 mV inside), erase_margin
+       (lowest 41.8 mV at ff_hot) and erase_margin_high_supply met over 40
+       seeds (whole run of commit f9c8ab1)
    * - DR-2
      - Flip kick, hold SNM and leakage pull against each other.
      - serious
@@ -164,7 +164,10 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
        RAIL and NWE.
      - benches/margin.py
      - not built: the cell is driven by the kick and well drivers' own
-       waveforms on a lumped array load (signoff/pending, margin.waveforms)
+       waveforms on a lumped array load (signoff/pending, margin.waveforms);
+       whole macros with every device seeded (study/seeded_erase.py) show
+       cells at ff and fs that fail one code below the bench's trimmed
+       code, under about 22 mV with the droop (design notes, section 26)
    * - S-3
      - A kick fixed over supply is weakest at 1.32 V, which no row covered
        on slow-n parts when cold.
@@ -172,8 +175,8 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
      - Project rows run the erase and margin benches at ss_cold and sf_cold,
        1.32 V, -40 C, with the code trimmed at 27 C and 1.08 V.
      - rows erase_holds_one_high_supply and erase_margin_high_supply
-     - erase met; the margin misses only where the trim rejects ss_cold's
-       seed 16 (signoff/pending)
+     - both rows met: 512 cells, lowest margin 47.7 mV at ss_cold and
+       49.6 mV at sf_cold over 40 seeds (whole run of commit f9c8ab1)
    * - S-4
      - A tamper edge during release fires the well pull-down again on a well
        not yet re-tied.
@@ -200,8 +203,8 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
        levers spent with their costs.
      - study/window.py; design notes, section 6
      - computed; the slow part still needs the top codes at the trim point
-       and one seed of 40 at ss_cold is rejected by the trim
-       (signoff/pending, erase_margin)
+       (ss_cold trims to code 15); every seed of the margin bench at every
+       corner now trims and passes (whole run of commit f9c8ab1)
    * - R2-3
      - V_K cannot arm an erase soon after power-up or between erases.
      - serious

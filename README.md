@@ -47,15 +47,13 @@ The macro's pins are listed in the table below.
 
 Every figure below is from the schematic (no layout is drawn yet). No figure
 comes from an extracted layout or from the model, which is not built yet.
-The figures are from the last whole CI run that finished (clean clone of
-commit 3f38e9b, `HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-25,
-8 cores: 58.3 minutes, 460.8 CPU-minutes, SIGNOFF OPEN) unless a row says
-otherwise; the design notes, section 22, give the run and its costs. The
-reference and regulator changed after it (section 23). The whole CI of
-commit f9c8ab1 (same command, started 22:04 UTC on 2026-12-25) had not
-finished when this was written; the erase rows give its erase bench's
-figures, and its macro bench read 1024 bits at every corner (design notes,
-section 25). signoff/pending lists every row not
+The figures are from the whole CI run of commit f9c8ab1 (clean clone,
+`HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-25, 8 cores), whose
+benches had all finished but leak and snm when it was ended; the design
+notes, section 25, give the run and its costs. The hold_snm and
+standby_leakage figures are from the last whole run that finished (commit
+3f38e9b, 58.3 minutes, 460.8 CPU-minutes); the reference and regulator
+changed after it (section 23). signoff/pending lists every row not
 met, with its figure.
 
 | Row (the specification's limit) | Figure | Bench | Met |
@@ -67,12 +65,12 @@ met, with its figure.
 | well_fbb (400 mV) | 367.4 mV at fs_cold, 322.5 mV at ff_hot, 313.2 mV at tt, 300.4 mV at ss_cold, 266.8 mV at sf_cold (commit f9c8ab1) | erase | yes |
 | rail_limit (-0.6 V) | -0.5973 V at fs_cold (2.7 mV inside), -0.5892 V at ss_cold, -0.5876 V at sf_cold, -0.5520 V at tt, -0.4508 V at ff_hot (commit f9c8ab1) | erase | yes |
 | erase_energy (25 pJ, tt) | 19.03 pJ (commit f9c8ab1) | erase | yes |
-| erase_margin (30 mV, 40 seeds) | lowest 41.8 mV at ff_hot, 43.0 at fs_cold, 59.5 at sf_cold, 62.9 at ss_cold, 65.7 at tt; no value for ss_cold seed 16 (rejected by the trim); ff_hot seeds 14 and 40 and sf_cold seed 40, without a value in that run, give 87.7, 99.0 and 117.9 mV alone with the mended reference core (design notes, section 23) | margin | no |
-| read_access (4 ns) | 0.51 ns at ss_cold, -40 C | read | yes |
+| erase_margin (30 mV, 40 seeds) | lowest 41.8 mV at ff_hot, 43.2 at fs_cold, 59.9 at sf_cold, 63.4 at ss_cold, 66.1 at tt, seed 7 at each; every seed flips at the trimmed kick and holds 1 (erase_margin_holds) (commit f9c8ab1); the bench drives the cell with the drivers' waveforms on a lumped array load, without the flip charge of the other cells, whose droop the erase bench gives as 27.6 to 58.4 mV for all zeros at the five corners; in whole macros with every device seeded at -40 C, 1.08 V, some cells at ff and fs fail one code below the bench's trimmed code, so they keep under about 22 mV (study/seeded_erase.py, design notes section 26; signoff/pending, margin.waveforms) | margin | on that bench only |
+| read_access (4 ns) | 0.515 ns at ss_cold, -40 C, worst of the five corners at -40 and 125 C (commit f9c8ab1) | read | yes |
 | hold_snm (200 mV, mean - 3 sigma) | 184.2 mV at ff_hot, 125 C | snm | no |
 | standby_leakage (600 nA, ff_hot) | 2,792.5 nA | leak | no |
 | vk_loop_stability (45 deg) | 65.7 deg at fs_cold (worst of standby and boosted at every corner; 65.7 to 82.4 deg standby, 68.1 to 91.8 deg boosted), `signoff sim signoff/gopzero.toml vkloop --corner C` on commit 0e5f3c8, 2026-12-25 | vkloop | yes |
-| vk_startup | started at all five corners, 1728 to 2701 us | vkstart | yes |
+| vk_startup | started at all five corners (commit f9c8ab1; 1728 to 2701 us on commit 0e5f3c8) | vkstart | yes |
 | model_agreement, trim_code, logic and flow rows | not built yet | | no |
 
 The project adds rows of its own: kick_rail_leak (the column periphery's
@@ -81,9 +79,9 @@ read_access_mismatch (all 80 seeded runs within 4 ns in the whole run of
 commit f9c8ab1, the worst 0.551 ns; sf_cold, -40 C, seed 8 through the read
 bench's start from the stored states, design notes section 25),
 read_rail_bounce (8.87 mV in that run), and the erase and
-margin rows at 1.32 V, -40 C on slow-n parts (512 cells; lowest margin
-45.9 mV at ss_cold and 48.1 mV at sf_cold, ss_cold seed 16 rejected by the
-trim and sf_cold seed 40 without a settled state).
+margin rows at 1.32 V, -40 C on slow-n parts (512 cells at ss_cold and
+sf_cold; lowest margin 47.7 mV at ss_cold and 49.6 mV at sf_cold, commit
+f9c8ab1).
 
 ![Erase of the checkerboard at code 15](doc/erase_tt.png)
 
@@ -127,7 +125,7 @@ The project is organised in the folders below.
 | spice/ | blocks above the leaf cells and the top, spice/gopzero.spice; array.py types out array.spice |
 | benches/ | signoff benches (decks and Python command benches), pin drivers, block benches in benches/blocks/ |
 | meas/ | crossing-time and SNM measurements |
-| study/ | the single-cell studies, the erase window (window.py with its terms in study/window/) and the crossings |
+| study/ | the single-cell studies, the erase window (window.py with its terms in study/window/), the crossings and the seeded whole-macro erase (seeded_erase.py) |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | pytest tests of the measurements, and the mode changes of the whole macro (make modes) |
 | doc/ | design notes, the review table (design_review.rst) and plots |

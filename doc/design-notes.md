@@ -1865,10 +1865,13 @@ source stepping) in 76 s and its uic run read in 0.4062 ns; the 20 seeds
 read in 0.3933 to 0.4357 ns (row met at that corner and temperature).
 
 **The whole CI of commit f9c8ab1.** A clean clone (`HOME=$(mktemp -d)
-CI=true bash .ci/run`, 2026-12-25, 8 cores, started 22:04 UTC) had not
-finished when these notes were written (23:37 UTC, 93 minutes in; snm, leak, vkloop, vkstart and kickleak were running). pytest
-passed in seconds (101 cases; the mode cases are left to make modes). What
-the run showed by then (schematic):
+CI=true bash .ci/run`, 2026-12-25, 8 cores, started 22:04 UTC) was ended
+without a report when this machine's session closed, after about 100
+minutes: the macro, erase, margin, read, vkloop, vkstart and kickleak
+benches had finished at every corner and sample, and leak and snm were
+running. pytest passed in seconds (101 cases; the mode cases are left to
+make modes). What the run showed (schematic; the figures are read from each
+bench's command.log or run.log in the run folder):
 
 | Bench | Seen |
 |---|---|
@@ -1879,14 +1882,148 @@ the run showed by then (schematic):
 | erase, fs_cold | trim code 12, 512 cells, 4.291 ns, RAIL -0.5973 V, well 367.4 mV |
 | macro | 1024 bits at every corner: function_typical and function_corners met |
 | macro, sf_cold and ss_cold | their inverse runs stopped under trapezoidal integration about 38 minutes in (as in the runs of commits 7739621 and 8907611), began again with the print step moved and read 512 of 512; those two corners took about 80 minutes of wall time |
-| margin | 190 of 200 folders begun at 83 minutes |
+| margin | all 200 seeded runs gave a value and held 1 (holds_one 1); lowest margin 66.1 mV at tt, 63.4 at ss_cold, 41.8 at ff_hot, 59.9 at sf_cold, 43.2 at fs_cold, seed 7 the lowest at each corner; at 1.32 V 47.7 mV at ss_cold and 49.6 at sf_cold (seed 7); ss_cold seed 16 trimmed to code 15 with 74.7 mV (60.5 at 1.32 V) |
+| vkloop | phase margin 65.7 (fs_cold) to 75.7 deg (ss_cold), worse of standby and boosted |
+| vkstart | started at every corner |
+| kickleak | 5.14 nA at ff_hot, -0.82 to -0.69 nA at the other corners |
 | read | all 91 runs (80 seeded) gave an access time by 92 minutes, the worst 0.551 ns; sf_cold, -40 C, seed 8 through the uic start; rail bounce 8.87 mV at ff_hot, 1.32 V |
 
-Sampled from /proc as in section 24, the ngspice runs had used 626.6
-CPU-minutes at 83 minutes: macro 349.7 (all five corners whole), erase
-159.4 (whole) and margin 117.5 (unfinished). CI therefore stays above 650
-CPU-minutes with a wall time past 90 minutes on 8 cores,
-against the 240 CPU-minutes aimed at and the 120 minutes CI allows
-(signoff/pending, ci.time). A whole-macro run costs about 20 CPU-minutes alone
-(commit 3f38e9b) and about 30 under a whole run's load; fewer or cheaper whole-macro runs
-are the open step.
+Sampled from /proc as in section 24, the ngspice runs had used 696.0
+CPU-minutes when the run was ended: macro 349.7 (10 runs of 28.5 to 34.9
+and two stopped runs of 17.8 and 19.3 begun again), erase 159.4 (109 runs;
+trim searches 8.5 to 11.6 a corner, retries under the other method or moved
+time points 22.9 in all), margin 125.7 (3,516 runs: the driver runs 107.0,
+the single-cell bisections 7.3), read 41.9, vkstart 6.9, kickleak 1.5,
+vkloop 1.1, and leak (9.3) and snm (0.5) unfinished. CI therefore stays
+near 700 CPU-minutes with a wall time near 90 minutes on 8 cores, against
+the 240 CPU-minutes aimed at and the 120 minutes CI allows
+(signoff/pending, ci.time). A whole-macro run costs about 20 CPU-minutes
+alone (commit 3f38e9b) and about 30 under a whole run's load; fewer or
+cheaper whole-macro runs are the open step.
+
+**The landing of commit bd23562** (f9c8ab1 with docs, pending, one test
+file and a docstring changed) ran the project's CI on the CI machine in
+5,760 s and ended SIGNOFF FAIL on one count only: signoff found nothing
+failing under the pending rows erase_margin, erase_margin_holds and
+erase_margin_high_supply, which the mended reference core (section 23) had
+closed. Those three rows left signoff/pending (section 26).
+
+## 26. The margin rows on the lumped bench, the seeded array, and the mode cases
+
+**The margin rows leave signoff/pending.** In the whole CI of commit
+f9c8ab1 (section 25) all 200 seeded margin runs gave a value: ss_cold seed
+16, rejected by the trim in the run of commit 3f38e9b, trims to code 15
+with the mended reference core (section 23) and gives 74.7 mV (60.5 mV at
+1.32 V). signoff found nothing failing under the rows erase_margin,
+erase_margin_holds and erase_margin_high_supply in the landing of commit
+bd23562 and asks for such rows to be removed, so they were. The bench
+still drives the seeded cell with the drivers' waveforms on a lumped load
+(margin.waveforms); the study below shows what that leaves out.
+
+**The whole array with mismatch, all zeros erased at a code.**
+study/seeded_erase.py runs the erase bench's all-zeros deck (benches/erase.py,
+whole macro, 85 ns, tamper at 20 ns) with every device of the macro seeded
+(the kit's mismatch sections, `.option seed=N`), at a corner's process and
+passives, -40 C and 1.08 V (the margin rows' point), at a given code. Every
+cell, the kick block and the well driver then carry the seed's mismatch, and
+RAIL droops with the other cells' flips in the same run. The code is the
+one the margin bench's trim gives at that corner in the whole run of commit
+f9c8ab1 (ff 10 in 34 of 40 seeds, fs 11 in 28, tt 13 in 29, ss 15 in 39,
+sf 14 in 38), and one and two codes below it. The seed numbers draw other
+devices than the margin bench's seeds of the same number.
+
+Under gear the seeded runs at ff stopped at the kick (24.6 to 26.4 ns, on
+pins and xdclk.g) under all four tries of benches/spicerun.py (gear,
+trapezoidal, moved time points, half the step); with `.option trtol=1` in
+the header (section 25) they ran through, some after the trapezoidal or
+moved-time-point retry. Every run below has trtol=1. Commands
+`python3 study/seeded_erase.py CORNER CODE -40 1.08 SEEDS --option trtol=1`
+(working tree of commit bd23562 with the doc edits of this section,
+schematic, 2026-12-26, up to 14 runs side by side on 8 cores):
+
+| Corner's process | Code | Seed | Cells not at 1 | Erase time (ns) | RAIL lowest (V) | Droop to the last flip (mV) |
+|---|---|---|---|---|---|---|
+| ff | 10 (trimmed) | 7 | 0 | 6.911 | -0.4435 | 21.3 |
+| ff | 10 (trimmed) | 4 | 0 | 12.569 | -0.4401 | 23.5 |
+| ff | 9 | 7 | 26 | none | -0.4214 | |
+| ff | 9 | 4 | 40 | none | -0.4176 | |
+| ff | 8 | 7 | 129 | none | -0.3982 | |
+| ff | 8 | 4 | 146 | none | -0.3946 | |
+| fs | 11 (trimmed) | 7 | 0 | 7.371 | -0.4733 | 12.0 |
+| fs | 11 (trimmed) | 34 | 0 | 7.362 | -0.4727 | 12.6 |
+| fs | 10 | 7 | 2 | none | -0.4503 | |
+| fs | 10 | 1 | 8 | none | -0.4468 | |
+| tt | 13 (trimmed) | 7 | 0 | 6.672 | -0.5207 | 12.3 |
+| tt | 13 (trimmed) | 1 | 0 | 6.501 | -0.5236 | 12.4 |
+| tt | 12 | 7 | 0 | 7.918 | -0.4980 | 17.3 |
+| tt | 12 | 1 | 0 | 9.217 | -0.4935 | 19.7 |
+| ss | 15 (trimmed) | 7 | 0 | 8.221 | -0.5768 | 12.1 |
+| ss | 15 (trimmed) | 1 | 0 | 7.898 | -0.5823 | 12.4 |
+| ss | 14 | 7 | 0 | 9.529 | -0.5531 | 16.1 |
+| ss | 14 | 1 | 0 | 9.038 | -0.5571 | 14.7 |
+| sf | 14 (trimmed) | 7 | 0 | 6.870 | -0.5466 | 19.0 |
+| sf | 14 (trimmed) | 1 | 0 | 6.686 | -0.5497 | 19.2 |
+| sf | 13 | 7 | 0 | 9.487 | -0.5238 | 24.5 |
+| sf | 13 | 1 | 0 | 9.217 | -0.5253 | 23.1 |
+
+What the table shows (schematic, two seeds of 256 cells at each point, so
+it bounds no row over 40 seeds):
+
+- At the margin bench's trimmed code every seeded array erased: all 256
+  cells at 1 after release at every corner's process.
+- At ff and fs, one code below it, 2 to 40 cells of 256 stay at 0: those
+  cells need a kick within one step of the code (RAIL 22 mV shallower at
+  ff, 23 mV at fs) of the trimmed one, droop included. Their margin is
+  under about 22 mV, where the lumped bench gives at least 41.8 mV (ff) and
+  43.2 mV (fs) over its 40 seeds. At tt, ss and sf every cell erased one
+  code below as well (margin of one step or more, 23 to 25 mV of RAIL).
+- The droop up to the last flip, 12 to 25 mV here, is the term the lumped
+  bench leaves out, and it is of the size of the difference. The seeded
+  erase times, up to 12.6 ns at ff seed 4 at the trimmed code, show cells
+  that flip slowly near their threshold.
+- The margin bench trims on a nominal single cell on the lumped load and
+  lands one code below the erase bench's trim on the whole array's
+  checkerboard at ff and fs (10 against 11, 11 against 12; section 25):
+  the checkerboard's own droop at 27 C raises the array's lowest code. At
+  the array's trim these cells would have one step more.
+
+So erase_margin is met on the bench as built, but the bench overstates the
+margin by about the flip droop, and at ff and fs, -40 C, 1.08 V, a part
+trimmed as the margin bench trims keeps less than 30 mV for some of its
+cells. Driving each seed's cell with its own seeded array's RAIL and NWE
+(margin.waveforms) would cost one whole-macro erase run a seed: 3.7 to 7.7
+CPU-minutes a run here, about 900 CPU-minutes for the 200 seeds, against
+CI's 240 (ci.time). The erase bench's trim of the array at the row's
+point, and a deeper step or a larger bank against the droop (which costs
+erase_energy and rail_limit headroom, fs_cold at -0.5973 V), are the
+levers; none is spent in this step. The 14 runs at tt, ss, sf and fs
+code 10 took 70.2 CPU-minutes of ngspice (sampled from /proc); the 8 runs
+before them (ff at codes 10, 9 and 8, fs at 11) were not sampled.
+
+**Mode changes at every corner on the present macro.** `GOPZERO_CORNER=C
+python3 -m pytest -q -n 3 -rA -m macro tests/test_modes.py` for the four
+corners other than tt, side by side on 8 cores (a clean clone of commit
+bd23562, whose netlists are those of f9c8ab1; schematic, 2026-12-26, 31 to
+35 minutes of wall time a corner, 12 ngspice runs at a time, CPU not sampled; `make modes` runs the same cases one
+corner after another with -n 8). tt ran on commit ed17bfa (section 25). The
+results are given in the table below, with the figures the cases print.
+
+| Case | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|
+| tamper mid-read | pass | pass | pass | pass |
+| tamper mid-write | pass | pass | pass | pass |
+| 1 ns glitch gives a whole erase | pass | pass | pass | pass |
+| second edge during an erase extends it | pass | pass | pass | pass |
+| second edge 1 ns after HOLDOFF falls (well bias) | pass (268.8 mV) | pass (298.3 mV) | pass (251.0 mV) | pass (331.4 mV) |
+| second edge 3 ns after HOLDOFF falls (well bias) | pass (268.8 mV) | pass (298.3 mV) | pass (251.0 mV) | pass (331.5 mV) |
+| no key on Q after release | pass | pass | pass | pass |
+| release bump at code 15, 1.32 V (at most 50 mV) | pass (-0.1 mV) | **fail (73.1 mV)** | pass (-0.2 mV) | pass (-0.1 mV) |
+| power-up, then an early tamper edge | **fail** (no KICK pulse after the edge; ERASE falls 57.7 ns after it) | pass (ERASE falls 29.2 ns after the edge) | pass (45.6 ns) | pass (35.7 ns) |
+| back-to-back tamper edges | listed miss (xfail) | listed miss | listed miss | listed miss |
+
+The two failures are those of section 23, with the same causes: at ff_hot
+the holder ties RAIL too late after the plates rise (the erase bench gives
+the same 73.1 mV), and at ss_cold the erase sequencer powers up running,
+with no power-on reset, so the edge extends an erase already under way.
+Neither is mended in this step; both stay in signoff/pending
+(modes.corners).
