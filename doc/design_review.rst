@@ -35,7 +35,8 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
        1.32 V; rows rail_limit, erase_margin, erase_margin_high_supply
      - rail_limit met at every corner (fs_cold 2.7 mV inside), erase_margin
        (lowest 41.8 mV at ff_hot) and erase_margin_high_supply met over 40
-       seeds (whole run of commit f9c8ab1)
+       seeds on the lumped margin bench (whole run of commit f9c8ab1); with
+       the flip droop some cells at ff and fs keep under about 22 mV (S-2)
    * - DR-2
      - Flip kick, hold SNM and leakage pull against each other.
      - serious
@@ -176,7 +177,8 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
        1.32 V, -40 C, with the code trimmed at 27 C and 1.08 V.
      - rows erase_holds_one_high_supply and erase_margin_high_supply
      - both rows met: 512 cells, lowest margin 47.7 mV at ss_cold and
-       49.6 mV at sf_cold over 40 seeds (whole run of commit f9c8ab1)
+       49.6 mV at sf_cold over 40 seeds on the lumped margin bench (whole
+       run of commit f9c8ab1; S-2)
    * - S-4
      - A tamper edge during release fires the well pull-down again on a well
        not yet re-tied.

@@ -80,8 +80,8 @@ commit f9c8ab1, the worst 0.551 ns; sf_cold, -40 C, seed 8 through the read
 bench's start from the stored states, design notes section 25),
 read_rail_bounce (8.87 mV in that run), and the erase and
 margin rows at 1.32 V, -40 C on slow-n parts (512 cells at ss_cold and
-sf_cold; lowest margin 47.7 mV at ss_cold and 49.6 mV at sf_cold, commit
-f9c8ab1).
+sf_cold; lowest margin 47.7 mV at ss_cold and 49.6 mV at sf_cold on the
+lumped margin bench, commit f9c8ab1).
 
 ![Erase of the checkerboard at code 15](doc/erase_tt.png)
 
