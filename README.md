@@ -47,13 +47,12 @@ The macro's pins are listed in the table below.
 
 Every figure below is from the schematic (no layout is drawn yet). No figure
 comes from an extracted layout or from the model, which is not built yet.
-The figures are from the whole CI run of commit f9c8ab1 (clean clone,
-`HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-25, 8 cores), whose
-benches had all finished but leak and snm when it was ended; the design
-notes, section 25, give the run and its costs. The hold_snm and
-standby_leakage figures are from the last whole run that finished (commit
-3f38e9b, 58.3 minutes, 460.8 CPU-minutes); the reference and regulator
-changed after it (section 23). signoff/pending lists every row not
+The figures are from the whole CI run of commit b6169e6 (clean clone,
+`HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-26, 8 cores: 95.1
+minutes, SIGNOFF OPEN), whose transistor netlists and benches are those of
+commit f9c8ab1: the 316 run folders that both whole runs finished print
+the same figures, so rows marked f9c8ab1 hold for both. The design notes, sections 25 and 26, give the runs
+and their costs. signoff/pending lists every row not
 met, with its figure.
 
 | Row (the specification's limit) | Figure | Bench | Met |
@@ -67,8 +66,8 @@ met, with its figure.
 | erase_energy (25 pJ, tt) | 19.03 pJ (commit f9c8ab1) | erase | yes |
 | erase_margin (30 mV, 40 seeds) | lowest 41.8 mV at ff_hot, 43.2 at fs_cold, 59.9 at sf_cold, 63.4 at ss_cold, 66.1 at tt, seed 7 at each; every seed flips at the trimmed kick and holds 1 (erase_margin_holds) (commit f9c8ab1); the bench drives the cell with the drivers' waveforms on a lumped array load, without the flip charge of the other cells, whose droop the erase bench gives as 27.6 to 58.4 mV for all zeros at the five corners; in whole macros with every device seeded at -40 C, 1.08 V, some cells at ff and fs fail one code below the bench's trimmed code, so they keep under about 22 mV (study/seeded_erase.py, design notes section 26; signoff/pending, margin.waveforms) | margin | on that bench only |
 | read_access (4 ns) | 0.515 ns at ss_cold, -40 C, worst of the five corners at -40 and 125 C (commit f9c8ab1) | read | yes |
-| hold_snm (200 mV, mean - 3 sigma) | 184.2 mV at ff_hot, 125 C | snm | no |
-| standby_leakage (600 nA, ff_hot) | 2,792.5 nA | leak | no |
+| hold_snm (200 mV, mean - 3 sigma) | 184.2 mV at ff_hot, 125 C (commit b6169e6) | snm | no |
+| standby_leakage (600 nA, ff_hot) | 2,794.1 nA (commit b6169e6) | leak | no |
 | vk_loop_stability (45 deg) | 65.7 deg at fs_cold (worst of standby and boosted at every corner; 65.7 to 82.4 deg standby, 68.1 to 91.8 deg boosted), `signoff sim signoff/gopzero.toml vkloop --corner C` on commit 0e5f3c8, 2026-12-25 | vkloop | yes |
 | vk_startup | started at all five corners (commit f9c8ab1; 1728 to 2701 us on commit 0e5f3c8) | vkstart | yes |
 | model_agreement, trim_code, logic and flow rows | not built yet | | no |

@@ -2027,3 +2027,32 @@ the same 73.1 mV), and at ss_cold the erase sequencer powers up running,
 with no power-on reset, so the edge extends an erase already under way.
 Neither is mended in this step; both stay in signoff/pending
 (modes.corners).
+
+**The whole CI of commit b6169e6.** A clean clone (`HOME=$(mktemp -d)
+CI=true bash .ci/run`, 2026-12-26, 8 cores, started 02:15 UTC, nothing else
+running) took 95.1 minutes of wall time, 729.3 CPU-minutes of user time and
+3.8 of system time, and ended SIGNOFF OPEN (exit 0): lock and faults
+passed, spec passed 17 of 31 items and every other item is on
+signoff/pending. Its transistor netlists and benches are those of commit
+f9c8ab1, and the 316 run folders that both whole runs finished print the
+same figures (erase, macro, margin, read, vkloop, vkstart, kickleak); leak
+gives 2,794.1 nA at ff_hot (all ones 1,959.2 nA) and snm 184.2 mV at ff_hot,
+125 C. pytest passed 105 cases in seconds. CPU of the ngspice runs, sampled
+from /proc:
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| macro | 19 | 353.3 |
+| erase | 109 | 162.1 |
+| margin | 3,539 | 127.0 |
+| read | 92 | 42.7 |
+| leak | 1 | 10.2 |
+| vkstart | 5 | 7.1 |
+| kickleak (with the planted fault's run) | 10 | 3.0 |
+| vkloop | 5 | 1.2 |
+| snm | 244 | 0.6 |
+| all | 4,024 | 707.1 |
+
+As in the run of commit f9c8ab1, the sf_cold and ss_cold inverse runs of the
+macro bench stopped at the kick and ran again with moved time points. CI
+stays at about 2.9 times the 240 CPU-minutes aimed at (ci.time).
