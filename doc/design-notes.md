@@ -2056,3 +2056,28 @@ from /proc:
 As in the run of commit f9c8ab1, the sf_cold and ss_cold inverse runs of the
 macro bench stopped at the kick and ran again with moved time points. CI
 stays at about 2.9 times the 240 CPU-minutes aimed at (ci.time).
+
+**The stops at the kick come with the cells' flips.** The seeded deck of
+the study above that stopped under all four tries without trtol=1 (ff,
+-40 C, 1.08 V, seed 7, code 10, all zeros) was cut to 30 ns and run alone
+with single changes (`ngspice -b` on copies in /work, 2026-12-26, five and
+then four side by side). Every stop falls between 24.7 and 25.5 ns, while
+the cells flip (cell r0c0's Q rises from 0 to 1.06 V between 24.9 and
+25.3 ns, RAIL at -0.42 to -0.44 V); the node ngspice names is a pin or a
+pin driver's node at 0 V.
+
+| Change | Gear, 0.05 ns print step, 0.1 ns largest | Trapezoidal | Print step 0.04 ns | Largest step 0.05 ns | CPU (s), gear |
+|---|---|---|---|---|---|
+| none | stops 25.53 ns | stops (study) | stops (study) | stops (study) | 103.8 |
+| vntol 1e-3 | stops 24.82 ns | | | | 96.1 |
+| abstol 1e-10 | stops 24.77 ns | | | | 95.8 |
+| 2 fF on the holder's KD and KDB | runs through, and to 85 ns | stops 24.86 ns | stops 24.68 ns | stops 24.97 ns | 79.1 (30 ns), 135.0 (85 ns) |
+| 0.5 fF on KD and KDB | runs through | | | | 84.5 |
+
+The capacitors on KD and KDB only move the time points: each run that went
+through under gear stopped under the other three tries, so the holder's
+delayed-kick nodes are not the cause that section 25 looked for there. What
+the stops have in common is 256 latches regenerating at once, coupled
+through RAIL and NWE; trtol=1 (looser truncation error, about 1.5 times
+the cost) carried every seeded run of the study through. No change was
+made to the circuit or to the benches.
