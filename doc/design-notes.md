@@ -1985,7 +1985,10 @@ it bounds no row over 40 seeds):
   lands one code below the erase bench's trim on the whole array's
   checkerboard at ff and fs (10 against 11, 11 against 12; section 25):
   the checkerboard's own droop at 27 C raises the array's lowest code. At
-  the array's trim these cells would have one step more.
+  the array's trim (11 at ff, 12 at fs) every cell of these seeds erases
+  one code below as well (the rows at 10 and 11 above), so they keep at
+  least one step, about 22 mV, with the droop; whether they keep 30 mV is
+  not resolved by whole codes.
 
 So erase_margin is met on the bench as built, but the bench overstates the
 margin by about the flip droop, and at ff and fs, -40 C, 1.08 V, a part
