@@ -206,7 +206,8 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
      - study/window.py; design notes, section 6
      - computed; the slow part still needs the top codes at the trim point
        (ss_cold trims to code 15); every seed of the margin bench at every
-       corner now trims and passes (whole run of commit f9c8ab1)
+       corner now trims and passes on the lumped bench (whole run of
+       commit f9c8ab1; S-2)
    * - R2-3
      - V_K cannot arm an erase soon after power-up or between erases.
      - serious

@@ -17,7 +17,7 @@ def test_kit_header_gets_mismatch_sections_and_seed():
     assert "cornerMOSlv.lib mos_ff_mismatch\n" in seeded
     assert "cornerCAP.lib cap_bcs_mismatch\n" in seeded
     assert "cornerRES.lib res_bcs_mismatch\n" in seeded
-    # the diode section has no mismatch variant and stays as it was
+    # the kit has no _mismatch section for diodes; that line stays as it was
     assert seeded.count("_mismatch") == 3
     assert "cornerDIO.lib dio_ff\n" in seeded
     assert ".option seed=7 method=gear" in seeded

@@ -1889,11 +1889,12 @@ bench's command.log or run.log in the run folder):
 | read | all 91 runs (80 seeded) gave an access time by 92 minutes, the worst 0.551 ns; sf_cold, -40 C, seed 8 through the uic start; rail bounce 8.87 mV at ff_hot, 1.32 V |
 
 Sampled from /proc as in section 24, the ngspice runs had used 696.0
-CPU-minutes when the run was ended: macro 349.7 (10 runs of 28.5 to 34.9
-and two stopped runs of 17.8 and 19.3 begun again), erase 159.4 (109 runs;
+CPU-minutes when the run was ended: macro 349.7 (10 runs of 27.6 to 34.9,
+two of them the reruns with moved time points, and two stopped runs of
+17.8 and 19.3 begun again), erase 159.4 (109 runs;
 trim searches 8.5 to 11.6 a corner, retries under the other method or moved
-time points 22.9 in all), margin 125.7 (3,516 runs: the driver runs 107.0,
-the single-cell bisections 7.3), read 41.9, vkstart 6.9, kickleak 1.5,
+time points 21.9 in all, the stopped first tries not counted), margin 125.7 (3,516 runs: the driver runs 118.2,
+the single-cell bisections 7.4), read 41.9, vkstart 6.9, kickleak 1.5,
 vkloop 1.1, and leak (9.3) and snm (0.5) unfinished. CI therefore stays
 near 700 CPU-minutes with a wall time near 90 minutes on 8 cores, against
 the 240 CPU-minutes aimed at and the 120 minutes CI allows
@@ -1932,14 +1933,18 @@ f9c8ab1 (ff 10 in 34 of 40 seeds, fs 11 in 28, tt 13 in 29, ss 15 in 39,
 sf 14 in 38), and one and two codes below it. The seed numbers draw other
 devices than the margin bench's seeds of the same number.
 
-Under gear the seeded runs at ff stopped at the kick (24.6 to 26.4 ns, on
-pins and xdclk.g) under all four tries of benches/spicerun.py (gear,
-trapezoidal, moved time points, half the step); with `.option trtol=1` in
-the header (section 25) they ran through, some after the trapezoidal or
-moved-time-point retry. Every run below has trtol=1. Commands
+Without trtol, ff seed 7 at code 10 stopped at the kick under all four
+tries of benches/spicerun.py (gear, trapezoidal, moved time points, half
+the step; 24.9 to 25.5 ns, on pins and xdclk.g); the other seeds of that
+first run were ended before they finished. With `.option trtol=1` in the
+header (section 25) every run went through, ff seed 7 at code 10 after its
+gear run stopped and seed 4 after its gear and trapezoidal runs stopped
+(24.6 to 26.4 ns); every other run below went through at its first try.
+Every run below has trtol=1. Commands
 `python3 study/seeded_erase.py CORNER CODE -40 1.08 SEEDS --option trtol=1`
-(working tree of commit bd23562 with the doc edits of this section,
-schematic, 2026-12-26, up to 14 runs side by side on 8 cores):
+(working tree of commit bd23562 with study/seeded_erase.py added, the
+script committed in b6169e6; schematic, 2026-12-26, up to 14 runs side by
+side on 8 cores):
 
 | Corner's process | Code | Seed | Cells not at 1 | Erase time (ns) | RAIL lowest (V) | Droop to the last flip (mV) |
 |---|---|---|---|---|---|---|
@@ -2064,10 +2069,11 @@ stays at about 2.9 times the 240 CPU-minutes aimed at (ci.time).
 the study above that stopped under all four tries without trtol=1 (ff,
 -40 C, 1.08 V, seed 7, code 10, all zeros) was cut to 30 ns and run alone
 with single changes (`ngspice -b` on copies in /work, 2026-12-26, five and
-then four side by side). Every stop falls between 24.7 and 25.5 ns, while
-the cells flip (cell r0c0's Q rises from 0 to 1.06 V between 24.9 and
-25.3 ns, RAIL at -0.42 to -0.44 V); the node ngspice names is a pin or a
-pin driver's node at 0 V.
+then four side by side). Every stop falls between 24.7 and 25.5 ns, at
+the bottom of the kick and through the first flips (RAIL at -0.42 to
+-0.44 V; cell r0c0's Q rises from 0 to 1.06 V between 24.9 and 25.3 ns,
+so the earliest stops come before that cell moves); the node ngspice names
+is a pin or a pin driver's node at 0 V.
 
 | Change | Gear, 0.05 ns print step, 0.1 ns largest | Trapezoidal | Print step 0.04 ns | Largest step 0.05 ns | CPU (s), gear |
 |---|---|---|---|---|---|
@@ -2077,10 +2083,12 @@ pin driver's node at 0 V.
 | 2 fF on the holder's KD and KDB | runs through, and to 85 ns | stops 24.86 ns | stops 24.68 ns | stops 24.97 ns | 79.1 (30 ns), 135.0 (85 ns) |
 | 0.5 fF on KD and KDB | runs through | | | | 84.5 |
 
-The capacitors on KD and KDB only move the time points: each run that went
-through under gear stopped under the other three tries, so the holder's
-delayed-kick nodes are not the cause that section 25 looked for there. What
-the stops have in common is 256 latches regenerating at once, coupled
-through RAIL and NWE; trtol=1 (looser truncation error, about 1.5 times
-the cost) carried every seeded run of the study through. No change was
+The capacitors on KD and KDB only move the time points: the 2 fF deck that
+went through under gear stopped under the other three tries (the 0.5 fF
+deck was run under gear only), so the holder's delayed-kick nodes are not
+the cause that section 25 looked for there. The cause was not found; the
+stops come while 256 latches are kicked toward their trip points together,
+coupled through RAIL and NWE, which is a guess at a common factor, not a
+shown one. trtol=1 (looser truncation error, about 1.5 times the cost)
+carried every seeded run of the study through, with the retries above. No change was
 made to the circuit or to the benches.
