@@ -33,10 +33,11 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
        plate reference (design notes, section 18).
      - erase bench (rail_min_v, trim_code); margin bench at -40 C, 1.08 and
        1.32 V; rows rail_limit, erase_margin, erase_margin_high_supply
-     - rail_limit met at every corner (fs_cold 2.7 mV inside), erase_margin
-       (lowest 41.8 mV at ff_hot) and erase_margin_high_supply met over 40
-       seeds on the lumped margin bench (whole run of commit f9c8ab1); with
-       the flip droop some cells at ff and fs keep under about 22 mV (S-2)
+     - rail_limit met at every corner (fs_cold 2.7 mV inside) and
+       erase_margin_high_supply met over 40 seeds on the lumped margin bench
+       (whole run of commit f9c8ab1); erase_margin fails with the array's
+       droop at sf, -40 C, 1.08 V, though the lumped bench gives at least
+       41.8 mV (S-2, S-5)
    * - DR-2
      - Flip kick, hold SNM and leakage pull against each other.
      - serious
@@ -188,6 +189,13 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
      - test_second_edge_after_release_keeps_well_bias (1 and 3 ns after
        HOLDOFF falls)
      - passes at all five corners
+   * - S-5
+     - A TAMPER pulse under 1 ns may not erase, BUSY stays high at -40 C,
+       and the array's droop fails erase_margin at sf.
+     - serious
+     - Not fixed.
+     - test_tamper_glitch_gives_whole_erase (1 ns); signoff/pending
+     - open (kick.ready, margin.waveforms)
    * - R2-1
      - Releasing with the holder first costs the bank's whole charge, so a
        bank large enough for the flip charge fails erase_energy.
@@ -206,8 +214,8 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
      - study/window.py; design notes, section 6
      - computed; the slow part still needs the top codes at the trim point
        (ss_cold trims to code 15); every seed of the margin bench at every
-       corner now trims and passes on the lumped bench (whole run of
-       commit f9c8ab1; S-2)
+       corner trims on the lumped bench (whole run of commit f9c8ab1), and
+       erase_margin fails with the array's droop at sf (S-2, S-5)
    * - R2-3
      - V_K cannot arm an erase soon after power-up or between erases.
      - serious

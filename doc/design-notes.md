@@ -767,11 +767,18 @@ Design failures found on the way:
   crossed the inverter at 50 mV/ms. Fix: the feedback PMOS.
 
 Still open: the detector alone draws up to 31.8 nA at ff_hot against 30 nA
-for reference, regulator and detector together; with rshunt = 1e12 the timer
-node cannot reach its threshold at ss_cold in simulation (leaker about
-0.06 pA against 0.45 pA of shunt), so a power-up there was not shown; the
-comparator does not trip with VK at 1.03 V and VDD at 1.08 V; accesses are
-blocked by ERASE, not by BUSY, so a write can land while BUSY is high.
+for reference, regulator and detector together, and the comparator does not
+trip with VK at 1.03 V and VDD at 1.08 V. The power-up timer does not run
+out at -40 C. Its node is charged only by the off current of a zero-Vgs
+NMOS, which at -40 C on slow NMOS is no larger than the node's own leakage.
+With the benches' options (rshunt = 1e12) the timer does not run out within
+1 s of power-up at ss, sf and fs at -40 C and both supplies, nor at tt and
+ff at -40 C, 1.32 V, and with rshunt = 1e18 it does not at ss, -40 C either.
+At 27 and 125 C it runs out 6 to 12 ms after the ramp. The ready latch is
+held reset until the timer runs out, so at -40 C BUSY stays high after
+power-up and after every erase. Accesses are blocked by ERASE, not by BUSY,
+so the memory can be read and written while BUSY is high, but a host that
+waits for BUSY at -40 C waits indefinitely.
 
 Each whole-macro run starts with VREF 58 to 74 mV below the level of its .ic
 lines at tt (0.716 to 0.735 V at the first time point against 0.790 V), on
@@ -1911,15 +1918,16 @@ closed. Those three rows left signoff/pending (section 26).
 
 ## 26. The margin rows on the lumped bench, the seeded array, and the mode cases
 
-**The margin rows leave signoff/pending.** In the whole CI of commit
+**The margin rows on the lumped bench.** In the whole CI of commit
 f9c8ab1 (section 25) all 200 seeded margin runs gave a value: ss_cold seed
 16, rejected by the trim in the run of commit 3f38e9b, trims to code 15
 with the mended reference core (section 23) and gives 74.7 mV (60.5 mV at
 1.32 V). signoff found nothing failing under the rows erase_margin,
 erase_margin_holds and erase_margin_high_supply in the landing of commit
 bd23562 and asks for such rows to be removed, so they were. The bench
-still drives the seeded cell with the drivers' waveforms on a lumped load
-(margin.waveforms); the study below shows what that leaves out.
+drives the seeded cell with the drivers' waveforms on a lumped load, without
+the other cells' flip droop, with which erase_margin fails at sf (below,
+and signoff/pending, margin.waveforms).
 
 **The whole array with mismatch, all zeros erased at a code.**
 study/seeded_erase.py runs the erase bench's all-zeros deck (benches/erase.py,
@@ -1995,16 +2003,22 @@ it bounds no row over 40 seeds):
   least one step, about 22 mV, with the droop; whether they keep 30 mV is
   not resolved by whole codes.
 
-So erase_margin is met on the bench as built, but the bench overstates the
-margin by about the flip droop, and at ff and fs, -40 C, 1.08 V, a part
-trimmed as the margin bench trims keeps less than 30 mV for some of its
-cells. Driving each seed's cell with its own seeded array's RAIL and NWE
+**erase_margin with the array's droop fails at sf.** The lumped bench
+overstates the margin by about the flip droop, and at ff and fs, -40 C,
+1.08 V, a part trimmed as the margin bench trims keeps less than 30 mV for
+some of its cells. With the seeded cell driven by the whole schematic
+array's RAIL, NWE, wordline and bitline waveforms of an all-zero erase at
+-40 C, 1.08 V, the row fails at sf. There the array's checkerboard
+erase-verify at 27 C, 1.08 V passes first at code 10, so the trimmed code
+is 14. With the kick 30.0 mV shallower than the trimmed kick one seed of 40
+stays at 0, and at 29.9 mV shallower all 40 flip and hold, so the margin is
+just under the 30 mV limit. tt, ss, ff and fs keep 38.9 to 48.4 mV at the
+same point. Driving each seed's cell with its own seeded array's waveforms
 (margin.waveforms) would cost one whole-macro erase run a seed: 3.7 to 7.7
 CPU-minutes a run here, about 900 CPU-minutes for the 200 seeds, against
-CI's 240 (ci.time). The erase bench's trim of the array at the row's
-point, and a deeper step or a larger bank against the droop (which costs
-erase_energy and rail_limit headroom, fs_cold at -0.5973 V), are the
-levers; none is spent in this step. The 14 runs at tt, ss, sf and fs
+CI's 240 (ci.time). A deeper step or a larger bank against the droop (which
+costs erase_energy and rail_limit headroom, fs_cold at -0.5973 V) are the
+levers, and neither is spent. The 14 runs at tt, ss, sf and fs
 code 10 took 70.2 CPU-minutes of ngspice (sampled from /proc); the 8 runs
 before them (ff at codes 10, 9 and 8, fs at 11) were not sampled.
 
