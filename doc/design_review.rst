@@ -4,7 +4,7 @@ gopzero design review table
 
 The plan was reviewed twice before and during the circuit work: the first
 review of the plan (DR-1 to DR-9 and its lesser observations), a second
-reading of the plan against the specification (cases S-1 to S-4), and the
+reading of the plan against the specification (cases S-1 to S-6), and the
 review of revision 2 (R2-1 to R2-4, its lesser observations, and two faults
 of the first margin bench, MB-1 and MB-2). Every finding is listed once
 below, with the fix in the design, the bench, test or study that covers it,
@@ -196,6 +196,13 @@ the last whole CI run that finished (commit 3f38e9b, design notes, section
      - Not fixed.
      - test_tamper_glitch_gives_whole_erase (1 ns); signoff/pending
      - open (kick.ready, margin.waveforms)
+   * - S-6
+     - A tamper edge at the peak of V_K after power-up kicks RAIL to
+       -0.958 V at fs_cold.
+     - serious
+     - Not fixed; three attempts in design notes, section 27.
+     - powerup bench; row rail_limit_powerup
+     - open (signoff/pending)
    * - R2-1
      - Releasing with the holder first costs the bank's whole charge, so a
        bank large enough for the flip charge fails erase_energy.

@@ -62,7 +62,7 @@ met, with its figure.
 | erase_time (20 ns) | 7.42 ns at ss_cold, 5.88 ns at sf_cold, 5.04 ns at tt, 4.29 ns at fs_cold, 4.01 ns at ff_hot (commit f9c8ab1) | erase | yes |
 | erase_holds_one (512) | 512 at every corner | erase | yes |
 | well_fbb (400 mV) | 367.4 mV at fs_cold, 322.5 mV at ff_hot, 313.2 mV at tt, 300.4 mV at ss_cold, 266.8 mV at sf_cold (commit f9c8ab1) | erase | yes |
-| rail_limit (-0.6 V) | -0.5973 V at fs_cold (2.7 mV inside), -0.5892 V at ss_cold, -0.5876 V at sf_cold, -0.5520 V at tt, -0.4508 V at ff_hot (commit f9c8ab1) | erase | yes |
+| rail_limit (-0.6 V) | -0.5973 V at fs_cold (2.7 mV inside), -0.5892 V at ss_cold, -0.5876 V at sf_cold, -0.5520 V at tt, -0.4508 V at ff_hot (commit f9c8ab1), with V_K settled; a tamper edge soon after power-up passes -0.6 V (rail_limit_powerup below) | erase | yes, with V_K settled |
 | erase_energy (25 pJ, tt) | 19.03 pJ (commit f9c8ab1) | erase | yes |
 | erase_margin (30 mV, 40 seeds) | lowest 41.8 mV at ff_hot, 43.2 at fs_cold, 59.9 at sf_cold, 63.4 at ss_cold, 66.1 at tt, seed 7 at each; every seed flips at the trimmed kick and holds 1 (erase_margin_holds) (commit f9c8ab1); the bench drives the cell with the drivers' waveforms on a lumped array load, without the flip charge of the other cells, whose droop the erase bench gives as 27.6 to 58.4 mV for all zeros at the five corners (commit f9c8ab1, at each corner's own temperature and supply); with the seeded cell driven by the whole array's RAIL, NWE, wordline and bitline waveforms of an all-zero erase at -40 C, 1.08 V, the margin at sf is just under 30 mV at the trimmed code 14 (one seed of 40 stays at 0 with the kick 30.0 mV shallower, all 40 flip and hold at 29.9 mV), and tt, ss, ff and fs keep 38.9 to 48.4 mV (schematic); in whole macros with every device seeded at -40 C, 1.08 V (two seeds a corner, study runs of 2026-12-26, schematic), some cells at ff and fs fail one code below the bench's trimmed code, so they keep under about 22 mV (study/seeded_erase.py, design notes section 26; signoff/pending, margin.waveforms) | margin | no, it fails with the array's droop at sf, -40 C, 1.08 V |
 | read_access (4 ns) | 0.515 ns at ss_cold, -40 C, worst of the five corners at -40 and 125 C (commit f9c8ab1) | read | yes |
@@ -81,6 +81,14 @@ read_rail_bounce (8.87 mV in that run), and the erase and
 margin rows at 1.32 V, -40 C on slow-n parts (512 cells at ss_cold and
 sf_cold; lowest margin 47.7 mV at ss_cold and 49.6 mV at sf_cold on the
 lumped margin bench, commit f9c8ab1).
+
+One project row is missed. rail_limit_powerup holds RAIL inside -0.6 V for
+a tamper edge at the peak of V_K after a power-up over 10 us and over 1 ms,
+at code 15 and the trimmed code. V_K overshoots its settled level for
+milliseconds after power-up, and the powerup bench gives -0.9581 V at
+fs_cold (1 ms ramp, code 15) and -0.7688 to -0.8194 V at the other corners
+(schematic, 2026-12-26, design notes section 27). Until it is mended, the
+rail limit holds only for a tamper edge once V_K has settled.
 
 ![Erase of the checkerboard at code 15](doc/erase_tt.png)
 

@@ -2106,3 +2106,85 @@ coupled through RAIL and NWE, which is a guess at a common factor, not a
 shown one. trtol=1 (looser truncation error, about 1.5 times the cost)
 carried every seeded run of the study through, with the retries above. No change was
 made to the circuit or to the benches.
+
+## 27. The rail at a tamper edge soon after power-up
+
+**What failed.** A tamper edge shortly after power-up kicks RAIL far past
+-0.6 V. The kick depth is V_K times a fixed capacitor ratio, and V_K rises
+well above its settled level after a power-up: the plate reference's core
+amplifier slews its 3 pF output (CPG) at nA, so the core current overshoots
+while the 80 Mohm R1 and its 1.2 pF of body capacitance lag, VREF reaches
+VDD for some tens of us, and the standby regulator follows VREF up through
+its pass but can pull V_K down only through the sink's eight core copies
+(a few nA on the bank's 40 pF), so V_K stays high for milliseconds after
+VREF has settled. The settled code-15 kick at fs_cold is 2.7 mV inside the
+limit, so any V_K above its settled level there breaks it. rail_limit is
+taken from a settled kick block, vk_startup checks only the end level, and
+the mode case of a tamper edge after power-up fires 40 ns after the ramp,
+before V_K has risen, so none of them showed it.
+
+**The bench.** benches/powerup.py (project row rail_limit_powerup, min
+-0.6 V) powers the kick block and the tamper sequencer up from 0 V, with no
+initial condition, through 10 ohm and 100 pF, over 10 us and over 1 ms,
+with the array's 0.97 pF on RAIL (every cell at 1, section 16), the TAMPER
+and TRIM pins driven by pin drivers on the same supply, and TRIM held at
+code 15 and at the trimmed code of the margin bench's nominal trim. A first
+run records V_K to 1 ms after the ramp and finds its peak, and a second run
+drives TAMPER there, so that HOLDOFF and KICK come from the sequencer in one
+continuous run. The figures are in the table below (`signoff sim
+signoff/gopzero.toml powerup --corner C`, schematic, 2026-12-26; V_K peak
+and its time after the ramp, lowest RAIL).
+
+| Corner | Code | 10 us ramp | 1 ms ramp |
+|---|---|---|---|
+| fs_cold | 15 | 1.1641 V at 217 us, -0.9068 V | 1.2428 V at 170 us, -0.9581 V |
+| fs_cold | 11 (trimmed) | 1.1653 V at 208 us, -0.7437 V | 1.2428 V at 143 us, -0.7932 V |
+| tt | 15 | 1.0547 V at 223 us, -0.8194 V | 1.0532 V at 99 us, -0.8183 V |
+| tt | 13 (trimmed) | 1.0616 V at 129 us, -0.7511 V | 1.0541 V at 93 us, -0.7458 V |
+| ss_cold | 15 (trimmed) | 0.9854 V at 533 us, -0.7688 V | 0.9729 V at 124 us, -0.7591 V |
+| sf_cold | 15 | 0.9898 V at 149 us, -0.7690 V | 0.9803 V at 102 us, -0.7616 V |
+| sf_cold | 14 (trimmed) | 0.9902 V at 148 us, -0.7343 V | 0.9804 V at 100 us, -0.7270 V |
+| ff_hot | 15 | 1.0928 V at 63 us, -0.7959 V | 0.7346 V at the ramp's end, -0.5699 V |
+| ff_hot | 10 (trimmed) | 1.1033 V at 61 us, -0.6591 V | 0.7354 V at the ramp's end, -0.4407 V |
+
+The row is missed at every corner, and stays in signoff/pending. The
+tt and ss_cold figures come from a first version of the bench that recorded
+V_K to 3 ms after the ramp; the peaks lie inside the first millisecond.
+
+**Three attempts, none kept.** Each was a scratch deck of the kick block
+alone at fs_cold (KICK and HOLDOFF low, code 15, the 0.97 pF load, VDD
+ramped over 10 us through 10 ohm and 100 pF, run 3 ms, gear, reltol 1e-4,
+abstol 1e-13; schematic, 2026-12-26). The present circuit there gives a V_K
+peak of 1.1641 V at 0.23 ms, VREF peaks at 1.315 V, and V_K is still
+0.923 V at 3 ms against a settled 0.764 V.
+
+1. End the start-up sooner. MSP ten times wider (2.5/10) charges Z sooner,
+   but the core current goes on rising after MSU and MSB let go, because
+   RB lags EA until R1's body capacitance is charged through R1 (0.77 pC at
+   nA): V_K peak 1.1645 V. With CS at 3 x 3 um as well, Z rose during the
+   ramp and the core never started.
+2. Precharge R1 during the start-up. NMOS switches from EA to EB and to RB
+   while Z is low, and the OTA's output Y held at VDD through a PMOS while Z
+   is low, so that the pass stays off until the core runs: VREF peaks at
+   0.828 V and V_K at 0.810 V (0.44 ms), which would put RAIL near -0.63 V
+   at code 15. The switches' gate came from a minimum inverter on Z, which
+   sits near 0.59 V through the ramp (CS against the gate capacitance of MSU
+   and MSB), so they closed only part way.
+3. The same with a switch driver that closes fully (a skewed inverter,
+   PMOS 1/0.13, NMOS 0.15/2). VREF then never passes its settled level and
+   V_K never passes its 3 ms level (0.7586 V), but with R1 shorted the
+   amplifier has no input and PG drifts down slowly, so V_K reaches 90 % of
+   its level only 1.95 ms after the ramp (1.18 ms with VREF also switched to
+   EA), and a tamper edge before then would not erase. Keeping the regulator
+   boosted while Z is low instead (X pulled low) holds V_K at 0.741 V (97 %)
+   from 50 us on, but V_K then rises to 1.246 V when the boost ends, since
+   the standby OTA slews its output Y back up at about 0.15 V/ms against a
+   pass that is left open.
+
+A fix must start the reference fast and without overshoot, and must hand
+V_K from the boosted to the standby regulator without the standby pass
+left open; with 2.7 mV of room at fs_cold it must also approach the settled
+level from below. Neither was found in these attempts.
+
+**CPU.** The bench costs 11 to 16 CPU-minutes a corner (four power-ups and
+four kicks, four side by side), about 70 CPU-minutes over the five corners.
