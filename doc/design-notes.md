@@ -2186,5 +2186,9 @@ V_K from the boosted to the standby regulator without the standby pass
 left open; with 2.7 mV of room at fs_cold it must also approach the settled
 level from below. Neither was found in these attempts.
 
-**CPU.** The bench costs 11 to 16 CPU-minutes a corner (four power-ups and
-four kicks, four side by side), about 70 CPU-minutes over the five corners.
+**CPU.** The bench as committed took 13.3 CPU-minutes at fs_cold (user
+time of `signoff sim signoff/gopzero.toml powerup --corner fs_cold`, four
+runs side by side, 2026-12-26) and printed the figures above to the last
+digit but one time (169.6 against 170.1 us); about 65 CPU-minutes over the
+five corners. The kicks end 20 ns after the edge (100 ns in the runs of the
+table), and the 1 ms ramp is a straight line (500 points in those runs).
