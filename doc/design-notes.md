@@ -2116,7 +2116,7 @@ amplifier slews its 3 pF output (CPG) at nA, so the core current overshoots
 while the 80 Mohm R1 and its 1.2 pF of body capacitance lag, VREF reaches
 VDD for some tens of us, and the standby regulator follows VREF up through
 its pass but can pull V_K down only through the sink's eight core copies
-(a few nA on the bank's 40 pF), so V_K stays high for milliseconds after
+(a few nA on up to 40 pF of plates), so V_K stays high for milliseconds after
 VREF has settled. The settled code-15 kick at fs_cold is 2.7 mV inside the
 limit, so any V_K above its settled level there breaks it. rail_limit is
 taken from a settled kick block, vk_startup checks only the end level, and
@@ -2174,12 +2174,14 @@ peak of 1.1641 V at 0.23 ms, VREF peaks at 1.315 V, and V_K is still
    PMOS 1/0.13, NMOS 0.15/2). VREF then never passes its settled level and
    V_K never passes its 3 ms level (0.7586 V), but with R1 shorted the
    amplifier has no input and PG drifts down slowly, so V_K reaches 90 % of
-   its level only 1.95 ms after the ramp (1.18 ms with VREF also switched to
-   EA), and a tamper edge before then would not erase. Keeping the regulator
-   boosted while Z is low instead (X pulled low) holds V_K at 0.741 V (97 %)
-   from 50 us on, but V_K then rises to 1.246 V when the boost ends, since
-   the standby OTA slews its output Y back up at about 0.15 V/ms against a
-   pass that is left open.
+   its level only 1.95 ms after the ramp, and a tamper edge before then
+   would not erase. With VREF also switched to EA it does so at 1.18 ms,
+   but VREF then overshoots to 0.845 V once the switches open. With VREF
+   switched to EA, MSP at 2.5/10 and the regulator boosted while Z is low
+   (X pulled low) in place of the held Y, V_K sits at 0.741 V (97 %) from
+   50 us on and VREF rises to its level from below, but V_K rises to
+   1.246 V when the boost ends, since the standby OTA slews its output Y
+   back up at about 0.15 V/ms against a pass that is left open.
 
 A fix must start the reference fast and without overshoot, and must hand
 V_K from the boosted to the standby regulator without the standby pass
