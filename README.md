@@ -87,7 +87,8 @@ a tamper edge at the peak of V_K after a power-up over 10 us and over 1 ms,
 at code 15 and the trimmed code. V_K overshoots its settled level for
 milliseconds after power-up, and the powerup bench gives -0.9581 V at
 fs_cold (1 ms ramp, code 15) and -0.7688 to -0.8194 V at the other corners
-(schematic, 2026-12-26, design notes section 27). Until it is mended, the
+(whole CI of commit dde01c6, schematic, 2026-12-26, design notes section
+27). Until it is mended, the
 rail limit holds only for a tamper edge once V_K has settled.
 
 ![Erase of the checkerboard at code 15](doc/erase_tt.png)

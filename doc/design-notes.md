@@ -2131,9 +2131,10 @@ and TRIM pins driven by pin drivers on the same supply, and TRIM held at
 code 15 and at the trimmed code of the margin bench's nominal trim. A first
 run records V_K to 1 ms after the ramp and finds its peak, and a second run
 drives TAMPER there, so that HOLDOFF and KICK come from the sequencer in one
-continuous run. The figures are in the table below (`signoff sim
-signoff/gopzero.toml powerup --corner C`, schematic, 2026-12-26; V_K peak
-and its time after the ramp, lowest RAIL).
+continuous run. The figures are in the table below (whole CI of commit
+dde01c6 on a clean clone, `HOME=$(mktemp -d) CI=true bash .ci/run`,
+2026-12-26, 8 cores; schematic; V_K peak and its time after the ramp,
+lowest RAIL).
 
 | Corner | Code | 10 us ramp | 1 ms ramp |
 |---|---|---|---|
@@ -2141,15 +2142,18 @@ and its time after the ramp, lowest RAIL).
 | fs_cold | 11 (trimmed) | 1.1653 V at 208 us, -0.7437 V | 1.2428 V at 143 us, -0.7932 V |
 | tt | 15 | 1.0547 V at 223 us, -0.8194 V | 1.0532 V at 99 us, -0.8183 V |
 | tt | 13 (trimmed) | 1.0616 V at 129 us, -0.7511 V | 1.0541 V at 93 us, -0.7458 V |
-| ss_cold | 15 (trimmed) | 0.9854 V at 533 us, -0.7688 V | 0.9729 V at 124 us, -0.7591 V |
+| ss_cold | 15 (trimmed) | 0.9854 V at 533 us, -0.7688 V | 0.9729 V at 124 us, -0.7590 V |
 | sf_cold | 15 | 0.9898 V at 149 us, -0.7690 V | 0.9803 V at 102 us, -0.7616 V |
-| sf_cold | 14 (trimmed) | 0.9902 V at 148 us, -0.7343 V | 0.9804 V at 100 us, -0.7270 V |
+| sf_cold | 14 (trimmed) | 0.9902 V at 148 us, -0.7343 V | 0.9804 V at 99 us, -0.7270 V |
 | ff_hot | 15 | 1.0928 V at 63 us, -0.7959 V | 0.7346 V at the ramp's end, -0.5699 V |
-| ff_hot | 10 (trimmed) | 1.1033 V at 61 us, -0.6591 V | 0.7354 V at the ramp's end, -0.4407 V |
+| ff_hot | 10 (trimmed) | 1.1033 V at 61 us, -0.6590 V | 0.7354 V at the ramp's end, -0.4407 V |
 
-The row is missed at every corner, and stays in signoff/pending. The
-tt and ss_cold figures come from a first version of the bench that recorded
-V_K to 3 ms after the ramp; the peaks lie inside the first millisecond.
+The row is missed at every corner, and stays in signoff/pending. At
+ff_hot the 1 ms ramp leaves V_K at its level, and only the 10 us ramp
+overshoots. The same figures came from `signoff sim` runs of the bench
+before that CI, among them a first version that recorded V_K to 3 ms
+after the ramp (tt and ss_cold): every peak lies inside the first
+millisecond.
 
 **Three attempts, none kept.** Each was a scratch deck of the kick block
 alone at fs_cold (KICK and HOLDOFF low, code 15, the 0.97 pF load, VDD
@@ -2188,9 +2192,12 @@ V_K from the boosted to the standby regulator without the standby pass
 left open; with 2.7 mV of room at fs_cold it must also approach the settled
 level from below. Neither was found in these attempts.
 
-**CPU.** The bench as committed took 13.3 CPU-minutes at fs_cold (user
-time of `signoff sim signoff/gopzero.toml powerup --corner fs_cold`, four
-runs side by side, 2026-12-26) and printed the figures above to the last
-digit but one time (169.6 against 170.1 us); about 65 CPU-minutes over the
-five corners. The kicks end 20 ns after the edge (100 ns in the runs of the
-table), and the 1 ms ramp is a straight line (500 points in those runs).
+**CPU.** The bench took 13.3 CPU-minutes at fs_cold (user time of
+`signoff sim signoff/gopzero.toml powerup --corner fs_cold`, four runs side
+by side, 2026-12-26), about 65 CPU-minutes over the five corners. The whole
+CI of commit dde01c6 took 99.3 minutes of wall time and 775.6 CPU-minutes
+of user time (95.1 and 729.3 for commit b6169e6, section 26) and ended
+SIGNOFF OPEN (exit 0): lock and faults passed, spec passed 17 of 32 items,
+and every other item is on signoff/pending. The other benches' figures
+that the README lists (macro, erase, margin, read, snm, leak, vkloop,
+vkstart, kickleak) are those of the whole CI of commit b6169e6.
