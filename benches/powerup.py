@@ -114,8 +114,9 @@ def peak(time, vk, after):
     time, vk = np.asarray(time, dtype=float), np.asarray(vk, dtype=float)
     if time.size < 2 or time.shape != vk.shape or not np.all(np.isfinite(vk)):
         raise crossing.WaveformError("no usable V_K waveform")
-    if np.any(np.diff(time) <= 0):
-        raise crossing.WaveformError("time is not increasing")
+    # wrdata prints nine digits, so steps of a few ps late in a run repeat a time
+    if np.any(np.diff(time) < 0):
+        raise crossing.WaveformError("time runs backwards")
     if time[-1] <= after:
         raise crossing.WaveformError("the run ends before {:g} s".format(after))
     window = time > after

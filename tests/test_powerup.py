@@ -103,3 +103,10 @@ def test_supply_ramp_reaches_the_corner_supply_at_its_end():
 def test_slow_ramp_is_a_straight_line():
     points = [float(x) for x in powerup.supply_pwl(1e-3, 1.08).split()]
     assert points == pytest.approx([0, 0, powerup.RAMP_START, 0, powerup.RAMP_START + 1e-3, 1.08])
+
+
+def test_a_repeated_time_point_is_read():
+    time = np.linspace(0, 3e-3, 301)
+    time = np.insert(time, 150, time[150])
+    vk = 0.76 * (1 - np.exp(-time / 0.5e-3))
+    assert powerup.peak(time, vk, 11e-6)[0] == pytest.approx(3e-3)

@@ -2185,7 +2185,18 @@ peak of 1.1641 V at 0.23 ms, VREF peaks at 1.315 V, and V_K is still
    (X pulled low) in place of the held Y, V_K sits at 0.741 V (97 %) from
    50 us on and VREF rises to its level from below, but V_K rises to
    1.246 V when the boost ends, since the standby OTA slews its output Y
-   back up at about 0.15 V/ms against a pass that is left open.
+   back up at about 0.15 V/ms against a pass that is left open. A pull-up
+   on Y for some tens of us after the boost ends (a 0.3/1 PMOS pair
+   gated from BOOSTN and a copy of BOOST delayed on a 20 x 20 um MIM) then
+   keeps V_K under its level throughout at fs_cold (0.7621 V at 3 ms) and
+   at 0.72 V or more from 50 us on. At the other corners it does not, in a
+   copy of the project with that netlist (`signoff sim -j 8
+   signoff/gopzero.toml powerup vkstart vkloop kickleak`): V_K reaches
+   only 0.647 V within 1 ms of the ramp at tt (settled 0.71 V), rises to
+   0.790 V at ff_hot and 0.977 V at sf_cold, and vkstart stops on a too
+   small timestep at tt, ss_cold and sf_cold; vkloop (65.4 to 75.5 deg)
+   and kickleak are unchanged. There the bench also stopped at ss_cold and
+   fs_cold on a time point that wrdata prints twice, which it now reads.
 
 A fix must start the reference fast and without overshoot, and must hand
 V_K from the boosted to the standby regulator without the standby pass
