@@ -2186,8 +2186,8 @@ peak of 1.1641 V at 0.23 ms, VREF peaks at 1.315 V, and V_K is still
    50 us on and VREF rises to its level from below, but V_K rises to
    1.246 V when the boost ends, since the standby OTA slews its output Y
    back up at about 0.15 V/ms against a pass that is left open. A pull-up
-   on Y for some tens of us after the boost ends (a 0.3/1 PMOS pair
-   gated from BOOSTN and a copy of BOOST delayed on a 20 x 20 um MIM) then
+   on Y after the boost ends (a 0.3/1 PMOS pair gated from BOOSTN and a
+   copy of BOOST delayed on a 20 x 20 um MIM, its width not measured) then
    keeps V_K under its level throughout at fs_cold (0.7621 V at 3 ms) and
    at 0.72 V or more from 50 us on. At the other corners it does not, in a
    copy of the project with that netlist (`signoff sim -j 8
