@@ -2203,9 +2203,10 @@ V_K from the boosted to the standby regulator without the standby pass
 left open; with 2.7 mV of room at fs_cold it must also approach the settled
 level from below. Neither was found in these attempts.
 
-**CPU.** The bench took 13.3 CPU-minutes at fs_cold (user time of
-`signoff sim signoff/gopzero.toml powerup --corner fs_cold`, four runs side
-by side, 2026-12-26), about 65 CPU-minutes over the five corners. The whole
+**CPU.** The bench took 13.3 and 17.4 CPU-minutes in two runs at fs_cold
+(user time of `signoff sim signoff/gopzero.toml powerup --corner fs_cold`,
+four runs side by side, 2026-12-26, the same figures), about 65 to 85
+CPU-minutes over the five corners. The whole
 CI of commit dde01c6 took 99.3 minutes of wall time and 775.6 CPU-minutes
 of user time (95.1 and 729.3 for commit b6169e6, section 26) and ended
 SIGNOFF OPEN (exit 0): lock and faults passed, spec passed 17 of 32 items,
