@@ -2179,7 +2179,7 @@ peak of 1.1641 V at 0.23 ms, VREF peaks at 1.315 V, and V_K is still
    V_K never passes its 3 ms level (0.7586 V), but with R1 shorted the
    amplifier has no input and PG drifts down slowly, so V_K reaches 90 % of
    its level only 1.95 ms after the ramp, and a tamper edge before then
-   would not erase. With VREF also switched to EA it does so at 1.18 ms,
+   kicks with a fraction of the trimmed depth (no erase was run there). With VREF also switched to EA it does so at 1.18 ms,
    but VREF then overshoots to 0.845 V once the switches open. With VREF
    switched to EA, MSP at 2.5/10 and the regulator boosted while Z is low
    (X pulled low) in place of the held Y, V_K sits at 0.741 V (97 %) from
@@ -2206,8 +2206,7 @@ level from below. Neither was found in these attempts.
 **CPU.** The bench took 13.3 and 17.4 CPU-minutes in two runs at fs_cold
 (user time of `signoff sim signoff/gopzero.toml powerup --corner fs_cold`,
 four runs side by side, 2026-12-26, the same figures), about 65 to 85
-CPU-minutes over the five corners. The whole
-CI of commit dde01c6 took 99.3 minutes of wall time and 775.6 CPU-minutes
+CPU-minutes over the five corners. The whole CI of commit dde01c6 took 99.3 minutes of wall time and 775.6 CPU-minutes
 of user time (95.1 and 729.3 for commit b6169e6, section 26) and ended
 SIGNOFF OPEN (exit 0): lock and faults passed, spec passed 17 of 32 items,
 and every other item is on signoff/pending. The other benches' figures
