@@ -24,9 +24,11 @@ from meas import crossing  # noqa: E402
 
 RAMPS = (10e-6, 1e-3)
 RAMP_START = 1e-6
-# V_K peaks 0.1 to 0.25 ms after the ramp and falls from there for milliseconds
+# V_K peaked 0.06 to 0.53 ms after the ramp at the five corners and falls from
+# there for milliseconds; a later peak is not seen
 AFTER_RAMP = 1e-3
-# RAIL is at its lowest a few ns after KICK, which comes about 3 ns after the edge
+# RAIL is at its lowest a few ns after KICK, which the sequencer sets 2.6 ns
+# after HOLDOFF
 KICK_WINDOW = 20e-9
 TAMPER_WIDTH = 3e-9
 EDGE = 100e-12
@@ -55,6 +57,7 @@ csup vdd 0 100p
 vtamper stamper 0 pwl({tamper})
 xdt stamper tamper vdd 0 pindrv
 {trims}
+* interlock inputs (far-end wordlines, column 15's bitlines) tied low: no wait
 xtamper tamper trim0 trim1 trim2 trim3
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 erase busy blclr kick holdoff t0 t1 t2 t3 rdy vdd 0 tamper

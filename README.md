@@ -64,7 +64,7 @@ met, with its figure.
 | well_fbb (400 mV) | 367.4 mV at fs_cold, 322.5 mV at ff_hot, 313.2 mV at tt, 300.4 mV at ss_cold, 266.8 mV at sf_cold (commit f9c8ab1) | erase | yes |
 | rail_limit (-0.6 V) | -0.5973 V at fs_cold (2.7 mV inside), -0.5892 V at ss_cold, -0.5876 V at sf_cold, -0.5520 V at tt, -0.4508 V at ff_hot (commit f9c8ab1), with V_K settled; a tamper edge soon after power-up passes -0.6 V (rail_limit_powerup below) | erase | yes, with V_K settled |
 | erase_energy (25 pJ, tt) | 19.03 pJ (commit f9c8ab1) | erase | yes |
-| erase_margin (30 mV, 40 seeds) | lowest 41.8 mV at ff_hot, 43.2 at fs_cold, 59.9 at sf_cold, 63.4 at ss_cold, 66.1 at tt, seed 7 at each; every seed flips at the trimmed kick and holds 1 (erase_margin_holds) (commit f9c8ab1); the bench drives the cell with the drivers' waveforms on a lumped array load, without the flip charge of the other cells, whose droop the erase bench gives as 27.6 to 58.4 mV for all zeros at the five corners (commit f9c8ab1, at each corner's own temperature and supply); with the seeded cell driven by the whole array's RAIL, NWE, wordline and bitline waveforms of an all-zero erase at -40 C, 1.08 V, the margin at sf is just under 30 mV at the trimmed code 14 (one seed of 40 stays at 0 with the kick 30.0 mV shallower, all 40 flip and hold at 29.9 mV), and tt, ss, ff and fs keep 38.9 to 48.4 mV (schematic); in whole macros with every device seeded at -40 C, 1.08 V (two seeds a corner, study runs of 2026-12-26, schematic), some cells at ff and fs fail one code below the bench's trimmed code, so they keep under about 22 mV (study/seeded_erase.py, design notes section 26; signoff/pending, margin.waveforms) | margin | no, it fails with the array's droop at sf, -40 C, 1.08 V |
+| erase_margin (30 mV, 40 seeds) | lowest 41.8 mV at ff_hot, 43.2 at fs_cold, 59.9 at sf_cold, 63.4 at ss_cold, 66.1 at tt, seed 7 at each; every seed flips at the trimmed kick and holds 1 (erase_margin_holds) (commit f9c8ab1); the bench drives the cell with the drivers' waveforms on a lumped array load, without the flip charge of the other cells, whose droop the erase bench gives as 27.6 to 58.4 mV for all zeros at the five corners (commit f9c8ab1, at each corner's own temperature and supply); with the seeded cell driven by the whole array's RAIL, NWE, wordline and bitline waveforms of an all-zero erase at -40 C, 1.08 V, the margin at sf is just under 30 mV at the trimmed code 14 (one seed of 40 stays at 0 with the kick 30.0 mV shallower, all 40 flip and hold at 29.9 mV), and tt, ss, ff and fs keep 38.9 to 48.4 mV (schematic runs of 2026-12-26 made outside the project; their decks and commands are not kept in it); in whole macros with every device seeded at -40 C, 1.08 V (two seeds a corner, study runs of 2026-12-26, schematic), some cells at ff and fs fail one code below the bench's trimmed code, so they keep under about 22 mV (study/seeded_erase.py, design notes section 26; signoff/pending, margin.waveforms) | margin | no, it fails with the array's droop at sf, -40 C, 1.08 V |
 | read_access (4 ns) | 0.515 ns at ss_cold, -40 C, worst of the five corners at -40 and 125 C (commit f9c8ab1) | read | yes |
 | hold_snm (200 mV, mean - 3 sigma) | 184.2 mV at ff_hot, 125 C (commit b6169e6) | snm | no |
 | standby_leakage (600 nA, ff_hot) | 2,794.1 nA (commit b6169e6) | leak | no |

@@ -774,7 +774,7 @@ NMOS, which at -40 C on slow NMOS is no larger than the node's own leakage.
 With the benches' options (rshunt = 1e12) the timer does not run out within
 1 s of power-up at ss, sf and fs at -40 C and both supplies, nor at tt and
 ff at -40 C, 1.32 V, and with rshunt = 1e18 it does not at ss, -40 C either.
-At 27 and 125 C it runs out 6 to 12 ms after the ramp. The ready latch is
+At 27 and 125 C it runs out 6 to 12 ms after the ramp (schematic runs of 2026-12-26 made outside the project; their decks and commands are not kept in it). The ready latch is
 held reset until the timer runs out, so at -40 C BUSY stays high after
 power-up and after every erase. Accesses are blocked by ERASE, not by BUSY,
 so the memory can be read and written while BUSY is high, but a host that
@@ -2013,7 +2013,7 @@ erase-verify at 27 C, 1.08 V passes first at code 10, so the trimmed code
 is 14. With the kick 30.0 mV shallower than the trimmed kick one seed of 40
 stays at 0, and at 29.9 mV shallower all 40 flip and hold, so the margin is
 just under the 30 mV limit. tt, ss, ff and fs keep 38.9 to 48.4 mV at the
-same point. Driving each seed's cell with its own seeded array's waveforms
+same point (schematic runs of 2026-12-26 made outside the project; their decks and commands are not kept in it). Driving each seed's cell with its own seeded array's waveforms
 (margin.waveforms) would cost one whole-macro erase run a seed: 3.7 to 7.7
 CPU-minutes a run here, about 900 CPU-minutes for the 200 seeds, against
 CI's 240 (ci.time). A deeper step or a larger bank against the droop (which
@@ -2131,7 +2131,14 @@ and TRIM pins driven by pin drivers on the same supply, and TRIM held at
 code 15 and at the trimmed code of the margin bench's nominal trim. A first
 run records V_K to 1 ms after the ramp and finds its peak, and a second run
 drives TAMPER there, so that HOLDOFF and KICK come from the sequencer in one
-continuous run. The figures are in the table below (whole CI of commit
+continuous run. The bench leaves out the rest of the macro: the
+sequencer's interlock inputs (far-end wordlines and column 15's bitlines)
+are tied to VSS, so KICK does not wait for them, ERASE, BUSY and BLCLR drive
+10 fF in place of their loads, and KICK does not drive the well driver.
+A comparison of the kick block with the whole macro at fs_cold gave RAIL
+7 mV apart (-0.907 and -0.900 V, schematic runs made outside the project),
+and no whole-macro power-up was run in this work. A peak later than 1 ms after the ramp is not seen.
+The figures are in the table below (whole CI of commit
 dde01c6 on a clean clone, `HOME=$(mktemp -d) CI=true bash .ci/run`,
 2026-12-26, 8 cores; schematic; V_K peak and its time after the ramp,
 lowest RAIL).
@@ -2211,4 +2218,9 @@ of user time (95.1 and 729.3 for commit b6169e6, section 26) and ended
 SIGNOFF OPEN (exit 0): lock and faults passed, spec passed 17 of 32 items,
 and every other item is on signoff/pending. The other benches' figures
 that the README lists (macro, erase, margin, read, snm, leak, vkloop,
-vkstart, kickleak) are those of the whole CI of commit b6169e6.
+vkstart, kickleak) are those of the whole CI of commit b6169e6. The CPU of
+each bench in this CI was not sampled; only the powerup bench's was
+measured, in the separate runs above. The commits after dde01c6 change
+documents, pending reasons, comments and the bench's time guard
+(benches/powerup.py, rerun at fs_cold with the same figures), and were not
+run as a whole CI.
